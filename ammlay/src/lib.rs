@@ -1,0 +1,11 @@
+//! Ammlay: SG13G2 layout primitives and an array compiler
+
+pub mod cells;
+pub mod gds;
+pub mod geometry;
+pub mod netlist;
+pub mod placement;
+pub mod primitives;
+pub mod reference;
+pub mod tech;
+pub mod tiler;

@@ -1,0 +1,66 @@
+//! The ammlay command
+
+use ammlay::cells::{build_all, Options};
+use ammlay::geometry::um;
+use ammlay::tech::RULES;
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage:
+  ammlay build NAME... --out DIR [--kit KIT] [--w UM] [--l UM] [--fingers N]
+  ammlay rules
+
+NAME is DEVICE_ROWSxCOLUMNS, with DEVICE nmos (sg13_hv_nmos) or pmos (sg13_hv_pmos).
+W is the width of one unit over all its fingers; defaults: --w 2 --l 0.5 --fingers 2.";
+
+fn run(args: &[String]) -> Result<(), String> {
+    match args.first().map(String::as_str) {
+        Some("build") => {
+            let mut names = Vec::new();
+            let mut out: Option<PathBuf> = None;
+            let mut options = Options::default();
+            let mut rest = args[1..].iter();
+            while let Some(arg) = rest.next() {
+                if let Some(key) = arg.strip_prefix("--") {
+                    let value = rest
+                        .next()
+                        .filter(|v| !v.starts_with("--"))
+                        .ok_or_else(|| format!("--{key} needs a value"))?;
+                    if key == "out" {
+                        out = Some(PathBuf::from(value));
+                    } else {
+                        options.set(key, value)?;
+                    }
+                } else {
+                    names.push(arg.clone());
+                }
+            }
+            let out = out.ok_or("--out DIR is needed")?;
+            let written = build_all(&names, &options, &out)?;
+            println!("ammlay: wrote {} files for {} cells under {}", written.len(), names.len(), out.display());
+            Ok(())
+        }
+        Some("rules") => {
+            for rule in RULES {
+                println!("{:<7} {:>10} {:<52} {}", rule.name, um(rule.value), rule.text, rule.section);
+            }
+            Ok(())
+        }
+        Some("help") | Some("--help") | Some("-h") => {
+            println!("{USAGE}");
+            Ok(())
+        }
+        _ => Err(USAGE.to_string()),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("ammlay: error: {message}");
+            ExitCode::from(2)
+        }
+    }
+}

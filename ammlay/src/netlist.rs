@@ -1,0 +1,162 @@
+//! SPICE netlists from placement data
+
+use crate::geometry::spice_um;
+use crate::placement::{Cell, DeviceInstance};
+use std::collections::BTreeMap;
+use std::fmt;
+
+pub fn device_line(d: &DeviceInstance) -> String {
+    format!(
+        "X{} {} {} {} {} {} w={} l={} ng={}",
+        d.name,
+        d.drain,
+        d.gate,
+        d.source,
+        d.bulk,
+        d.device.model(),
+        spice_um(d.w),
+        spice_um(d.l),
+        d.fingers
+    )
+}
+
+fn subcircuit(name: &str, ports: &[String], lines: &[String], origin: &str) -> String {
+    let mut text = format!("* {name}: written by ammlay {origin}; do not edit\n");
+    text.push_str(&format!(".subckt {name}"));
+    for port in ports {
+        text.push(' ');
+        text.push_str(port);
+    }
+    text.push('\n');
+    for line in lines {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(&format!(".ends {name}\n"));
+    text
+}
+
+/// Writes the cell as a SPICE subcircuit of kit devices.
+pub fn write(cell: &Cell) -> String {
+    let lines: Vec<String> = cell.devices.iter().map(device_line).collect();
+    subcircuit(&cell.name, &cell.ports, &lines, "from placement data")
+}
+
+/// Writes a subcircuit from device lines computed elsewhere.
+pub fn write_lines(name: &str, ports: &[String], lines: &[String], origin: &str) -> String {
+    subcircuit(name, ports, lines, origin)
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Subcircuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    /// device lines without instance names, with their counts
+    pub devices: BTreeMap<String, usize>,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum NetlistError {
+    NoSubcircuit,
+    Unterminated(String),
+    Garbled { line: usize, text: String },
+}
+
+impl fmt::Display for NetlistError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            NetlistError::NoSubcircuit => write!(f, "no .subckt found"),
+            NetlistError::Unterminated(n) => write!(f, "subcircuit {n} has no .ends"),
+            NetlistError::Garbled { line, text } => write!(f, "line {line} cannot be read: '{text}'"),
+        }
+    }
+}
+
+/// Reads the one subcircuit of a netlist written here; device lines are kept without their instance name.
+pub fn parse(text: &str) -> Result<Subcircuit, NetlistError> {
+    let mut current: Option<Subcircuit> = None;
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let garbled = || NetlistError::Garbled { line: index + 1, text: raw.to_string() };
+        match (words[0].to_ascii_lowercase().as_str(), current.as_mut()) {
+            (".subckt", None) if words.len() >= 2 => {
+                current = Some(Subcircuit {
+                    name: words[1].to_string(),
+                    ports: words[2..].iter().map(|w| w.to_string()).collect(),
+                    devices: BTreeMap::new(),
+                });
+            }
+            (".ends", Some(_)) => return Ok(current.take().unwrap()),
+            (first, Some(sub)) if first.starts_with('x') && words.len() == 9 => {
+                let params = &words[6..];
+                if !params.iter().all(|p| p.contains('=')) {
+                    return Err(garbled());
+                }
+                *sub.devices.entry(words[1..].join(" ")).or_insert(0) += 1;
+            }
+            _ => return Err(garbled()),
+        }
+    }
+    match current {
+        Some(sub) => Err(NetlistError::Unterminated(sub.name)),
+        None => Err(NetlistError::NoSubcircuit),
+    }
+}
+
+/// Lists how two netlists differ in ports and devices; empty when they agree.
+pub fn differences(a: &Subcircuit, b: &Subcircuit) -> Vec<String> {
+    let mut out = Vec::new();
+    if a.name != b.name {
+        out.push(format!("name {} against {}", a.name, b.name));
+    }
+    if a.ports != b.ports {
+        out.push(format!("ports differ: {} against {}", a.ports.join(" "), b.ports.join(" ")));
+    }
+    for (d, &n) in &a.devices {
+        let m = b.devices.get(d).copied().unwrap_or(0);
+        if n > m {
+            out.push(format!("{}x only in the placement: {d}", n - m));
+        }
+    }
+    for (d, &n) in &b.devices {
+        let m = a.devices.get(d).copied().unwrap_or(0);
+        if n > m {
+            out.push(format!("{}x only in the request: {d}", n - m));
+        }
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = "* t\n.subckt a D G S B\nXU D G S B sg13_hv_nmos w=2u l=0.5u ng=2\n.ends a\n";
+
+    #[test]
+    fn reads_its_own_output() {
+        let sub = parse(GOOD).unwrap();
+        assert_eq!(sub.ports, ["D", "G", "S", "B"]);
+        assert_eq!(sub.devices.len(), 1);
+    }
+
+    #[test]
+    fn fails_on_garbled_or_missing_input() {
+        assert_eq!(parse(""), Err(NetlistError::NoSubcircuit));
+        assert!(matches!(parse(".subckt a D\nXU D G\n.ends\n"), Err(NetlistError::Garbled { line: 2, .. })));
+        assert!(matches!(parse(".subckt a D\n"), Err(NetlistError::Unterminated(_))));
+        assert!(matches!(parse("R1 a b 1k\n"), Err(NetlistError::Garbled { line: 1, .. })));
+    }
+
+    #[test]
+    fn finds_swapped_gate_nets() {
+        let a = parse(GOOD).unwrap();
+        let b = parse(&GOOD.replace("XU D G S", "XU D S G")).unwrap();
+        assert_eq!(differences(&a, &b).len(), 2);
+        assert!(differences(&a, &a).is_empty());
+    }
+}

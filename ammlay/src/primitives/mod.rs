@@ -1,0 +1,4 @@
+//! Layout primitives
+
+pub mod tie;
+pub mod unit_mos;

@@ -1,0 +1,183 @@
+//! SG13G2 layers and rules
+
+use crate::geometry::Nm;
+use std::fmt;
+
+/// The only kit this crate draws for.
+pub const KIT: &str = "ihp-sg13g2";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub number: i16,
+    pub datatype: i16,
+}
+
+// layer map of the kit (sg13g2.map)
+pub const ACTIV: Layer = Layer { name: "Activ", number: 1, datatype: 0 };
+pub const GATPOLY: Layer = Layer { name: "GatPoly", number: 5, datatype: 0 };
+pub const CONT: Layer = Layer { name: "Cont", number: 6, datatype: 0 };
+pub const METAL1: Layer = Layer { name: "Metal1", number: 8, datatype: 0 };
+pub const METAL1_TEXT: Layer = Layer { name: "Metal1.text", number: 8, datatype: 25 };
+pub const PSD: Layer = Layer { name: "pSD", number: 14, datatype: 0 };
+pub const NWELL: Layer = Layer { name: "NWell", number: 31, datatype: 0 };
+pub const THICKGATEOX: Layer = Layer { name: "ThickGateOx", number: 44, datatype: 0 };
+
+pub const LAYERS: &[Layer] = &[ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, PSD, NWELL, THICKGATEOX];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Width,
+    Space,
+    Enclosure,
+    Extension,
+    Area,
+    MaxDistance,
+}
+
+/// A rule of the SG13G2 layout rules document, by its name there.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rule {
+    pub name: &'static str,
+    pub section: &'static str,
+    pub kind: Kind,
+    /// nm, or nm2 for an area
+    pub value: i64,
+    pub text: &'static str,
+}
+
+macro_rules! rule {
+    ($id:ident, $name:expr, $section:expr, $kind:ident, $value:expr, $text:expr) => {
+        pub const $id: Rule = Rule {
+            name: $name,
+            section: $section,
+            kind: Kind::$kind,
+            value: $value,
+            text: $text,
+        };
+    };
+}
+
+rule!(NW_C1, "NW.c1", "5.1 NWell", Enclosure, 620, "NWell enclosure of P+Activ inside ThickGateOx");
+rule!(NW_E1, "NW.e1", "5.1 NWell", Enclosure, 620, "NWell enclosure of NWell tie inside ThickGateOx");
+rule!(ACT_A, "Act.a", "5.5 Activ", Width, 150, "Activ width");
+rule!(ACT_B, "Act.b", "5.5 Activ", Space, 210, "Activ space");
+rule!(ACT_C, "Act.c", "5.5 Activ", Extension, 230, "Activ drain/source extension");
+rule!(TGO_A, "TGO.a", "5.7 ThickGateOxide", Extension, 270, "ThickGateOx extension over Activ");
+rule!(TGO_C, "TGO.c", "5.7 ThickGateOxide", Extension, 340, "ThickGateOx extension over GatPoly over Activ");
+rule!(TGO_F, "TGO.f", "5.7 ThickGateOxide", Width, 860, "ThickGateOx width");
+rule!(GAT_A3, "Gat.a3", "5.8 GatPoly", Width, 450, "GatPoly width for channel length of 3.3 V NFET");
+rule!(GAT_A4, "Gat.a4", "5.8 GatPoly", Width, 400, "GatPoly width for channel length of 3.3 V PFET");
+rule!(GAT_B, "Gat.b", "5.8 GatPoly", Space, 180, "GatPoly space");
+rule!(GAT_C, "Gat.c", "5.8 GatPoly", Extension, 180, "GatPoly extension over Activ (end cap)");
+rule!(GAT_D, "Gat.d", "5.8 GatPoly", Space, 70, "GatPoly space to Activ");
+rule!(PSD_A, "pSD.a", "5.10 pSD", Width, 310, "pSD width");
+rule!(PSD_C, "pSD.c", "5.10 pSD", Enclosure, 180, "pSD enclosure of P+Activ in NWell");
+rule!(PSD_C1, "pSD.c1", "5.10 pSD", Enclosure, 30, "pSD enclosure of P+Activ in PWell");
+rule!(PSD_D1, "pSD.d1", "5.10 pSD", Space, 30, "pSD space to N+Activ in NWell");
+rule!(PSD_I1, "pSD.i1", "5.10 pSD", Enclosure, 400, "pSD enclosure of PFET gate inside ThickGateOx");
+rule!(PSD_J1, "pSD.j1", "5.10 pSD", Space, 400, "pSD space to NFET gate inside ThickGateOx");
+rule!(CNT_A, "Cnt.a", "5.14 Cont", Width, 160, "Cont width (exact)");
+rule!(CNT_B, "Cnt.b", "5.14 Cont", Space, 180, "Cont space");
+rule!(CNT_C, "Cnt.c", "5.14 Cont", Enclosure, 70, "Activ enclosure of Cont");
+rule!(CNT_D, "Cnt.d", "5.14 Cont", Enclosure, 70, "GatPoly enclosure of Cont");
+rule!(CNT_E, "Cnt.e", "5.14 Cont", Space, 140, "Cont on GatPoly space to Activ");
+rule!(CNT_F, "Cnt.f", "5.14 Cont", Space, 110, "Cont on Activ space to GatPoly");
+rule!(M1_A, "M1.a", "5.16 Metal1", Width, 160, "Metal1 width");
+rule!(M1_B, "M1.b", "5.16 Metal1", Space, 180, "Metal1 space");
+rule!(M1_C1, "M1.c1", "5.16 Metal1", Enclosure, 50, "Metal1 endcap enclosure of Cont");
+rule!(M1_D, "M1.d", "5.16 Metal1", Area, 90_000, "Metal1 area (nm2)");
+rule!(M1_E, "M1.e", "5.16 Metal1", Space, 220, "Metal1 space beside a line wider than 0.3 um");
+rule!(LU_A, "LU.a", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from P+Activ in NWell to an NWell tie");
+rule!(LU_B, "LU.b", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from N+Activ in PWell to a substrate tie");
+rule!(LU_D, "LU.d", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 6_000, "extension of tie Activ beyond Cont");
+
+pub const RULES: &[Rule] = &[
+    NW_C1, NW_E1, ACT_A, ACT_B, ACT_C, TGO_A, TGO_C, TGO_F, GAT_A3, GAT_A4, GAT_B, GAT_C, GAT_D,
+    PSD_A, PSD_C, PSD_C1, PSD_D1, PSD_I1, PSD_J1, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, M1_A,
+    M1_B, M1_C1, M1_D, M1_E, LU_A, LU_B, LU_D,
+];
+
+/// The kit's thick-oxide MOS devices.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Device {
+    HvNmos,
+    HvPmos,
+}
+
+impl Device {
+    pub fn parse(name: &str) -> Option<Device> {
+        match name {
+            "nmos" | "sg13_hv_nmos" => Some(Device::HvNmos),
+            "pmos" | "sg13_hv_pmos" => Some(Device::HvPmos),
+            _ => None,
+        }
+    }
+
+    pub fn short_name(&self) -> &'static str {
+        match self {
+            Device::HvNmos => "nmos",
+            Device::HvPmos => "pmos",
+        }
+    }
+
+    pub fn model(&self) -> &'static str {
+        match self {
+            Device::HvNmos => "sg13_hv_nmos",
+            Device::HvPmos => "sg13_hv_pmos",
+        }
+    }
+
+    /// Shortest gate: Gat.a3 or Gat.a4.
+    pub fn min_length(&self) -> Rule {
+        match self {
+            Device::HvNmos => GAT_A3,
+            Device::HvPmos => GAT_A4,
+        }
+    }
+
+    /// Narrowest finger, as the kit's device parameters give it (nmosHV_minW, pmosHV_minW).
+    pub fn min_finger_width(&self) -> Nm {
+        300
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct UnknownKit(pub String);
+
+impl fmt::Display for UnknownKit {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "kit '{}' is not supported; ammlay draws for {KIT} only", self.0)
+    }
+}
+
+pub fn check_kit(name: &str) -> Result<(), UnknownKit> {
+    if name == KIT {
+        Ok(())
+    } else {
+        Err(UnknownKit(name.to_string()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn refuses_other_kits() {
+        assert!(check_kit("ihp-sg13g2").is_ok());
+        assert_eq!(check_kit("nokit"), Err(UnknownKit("nokit".into())));
+    }
+
+    #[test]
+    fn rule_names_are_unique_and_on_grid() {
+        for (i, a) in RULES.iter().enumerate() {
+            for b in &RULES[i + 1..] {
+                assert_ne!(a.name, b.name);
+            }
+            if a.kind != Kind::Area {
+                assert_eq!(a.value % crate::geometry::GRID, 0, "{}", a.name);
+            }
+        }
+    }
+}
