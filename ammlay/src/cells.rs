@@ -104,7 +104,8 @@ pub fn build_all(names: &[String], options: &Options, out: &Path) -> Result<Vec<
 
     let gds_dir = out.join("gds");
     let netlist_dir = out.join("netlist");
-    for dir in [&gds_dir, &netlist_dir] {
+    let lef_dir = out.join("lef");
+    for dir in [&gds_dir, &netlist_dir, &lef_dir] {
         fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
     }
     let mut written = Vec::new();
@@ -113,7 +114,9 @@ pub fn build_all(names: &[String], options: &Options, out: &Path) -> Result<Vec<
         crate::gds::save(&b.cell, &gds)?;
         let spice = netlist_dir.join(format!("{}.spice", b.cell.name));
         fs::write(&spice, &b.spice).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
-        written.extend([gds, spice]);
+        let lef = lef_dir.join(format!("{}.lef", b.cell.name));
+        crate::lef::save(&b.cell, &lef)?;
+        written.extend([gds, spice, lef]);
     }
     Ok(written)
 }

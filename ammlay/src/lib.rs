@@ -3,6 +3,7 @@
 pub mod cells;
 pub mod gds;
 pub mod geometry;
+pub mod lef;
 pub mod netlist;
 pub mod placement;
 pub mod primitives;

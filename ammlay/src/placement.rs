@@ -49,6 +49,14 @@ pub struct Instance {
     pub diffusion: Rect,
 }
 
+/// Metal that carries a port, for the abstract view.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
 /// A tie to the substrate or to an NWell.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Tie {
@@ -65,6 +73,7 @@ pub struct Cell {
     pub devices: Vec<DeviceInstance>,
     pub instances: Vec<Instance>,
     pub ties: Vec<Tie>,
+    pub pins: Vec<Pin>,
     /// port nets in subcircuit order
     pub ports: Vec<String>,
 }
@@ -80,6 +89,30 @@ impl Cell {
 
     pub fn label(&mut self, layer: Layer, text: impl Into<String>, at: Point) {
         self.labels.push(Label { layer, text: text.into(), at });
+    }
+
+    pub fn pin(&mut self, net: impl Into<String>, layer: Layer, rect: Rect) {
+        self.pins.push(Pin { net: net.into(), layer, rect });
+    }
+
+    /// Moves everything placed so far by (dx, dy).
+    pub fn translate(&mut self, dx: Nm, dy: Nm) {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.translate(dx, dy);
+        }
+        for label in &mut self.labels {
+            label.at = Point::new(label.at.x + dx, label.at.y + dy);
+        }
+        for instance in &mut self.instances {
+            instance.origin = Point::new(instance.origin.x + dx, instance.origin.y + dy);
+            instance.diffusion = instance.diffusion.translate(dx, dy);
+        }
+        for tie in &mut self.ties {
+            tie.diffusion = tie.diffusion.translate(dx, dy);
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.translate(dx, dy);
+        }
     }
 
     pub fn bbox(&self) -> Option<Rect> {

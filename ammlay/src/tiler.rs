@@ -111,8 +111,11 @@ impl MosArray {
         for &strip_y in &strips {
             tie::strip(&mut cell, strip_x0, strip_x1, strip_y, bulk, in_nwell);
         }
-        cell.rect(METAL1, Rect::new(spine_left.0, 0, spine_left.1, top));
-        cell.rect(METAL1, Rect::new(spine_right.0, 0, spine_right.1, top));
+        for (x0, x1) in [spine_left, spine_right] {
+            let spine = Rect::new(x0, 0, x1, top);
+            cell.rect(METAL1, spine);
+            cell.pin(bulk, METAL1, spine);
+        }
 
         // draw units and dummies
         for (r, &y0) in row_y.iter().enumerate() {
@@ -159,7 +162,9 @@ impl MosArray {
                     }
                 } else {
                     for (strap, net) in straps.iter().zip([&nets.drain, &nets.source, &nets.gate]) {
-                        cell.label(METAL1_TEXT, net.clone(), strap.translate(x0, y0).center());
+                        let rect = strap.translate(x0, y0);
+                        cell.label(METAL1_TEXT, net.clone(), rect.center());
+                        cell.pin(net.clone(), METAL1, rect);
                     }
                 }
             }
@@ -178,6 +183,10 @@ impl MosArray {
         if in_nwell {
             cell.rect(NWELL, active.grow(NW_C1.value.max(NW_E1.value)));
         }
+
+        // put the lower-left corner at the origin
+        let frame = cell.bbox().expect("an array has shapes");
+        cell.translate(-frame.x0, -frame.y0);
 
         // order the ports
         for r in 0..self.rows {
@@ -324,6 +333,17 @@ mod tests {
         let mut cell = cell_with(Rect::new(0, 1000, 1000, 2000), &[]);
         cell.ties.push(Tie { net: "VDD".into(), diffusion: Rect::new(0, 0, 1000, 300), in_nwell: true });
         assert!(latchup_check(&cell, LU_B, false).is_err());
+    }
+
+    #[test]
+    fn agrees_with_a_hand_calculation_of_the_tie_distance() {
+        // strip top to the first diffusion top: tie gap 0.30 + gate bar 0.88 + finger 1.00 = 2.18 um;
+        // each further row adds finger 1.00 + frame 1.28 + row gap 0.30 = 2.58 um
+        let unit = UnitMos::new(Device::HvNmos, 2000, 500, 2).unwrap();
+        for (rows, expected) in [(1, 2_180), (4, 2_180 + 3 * 2_580)] {
+            let cell = MosArray::new(unit, rows, 4).unwrap().build("n").unwrap();
+            assert_eq!(latchup_check(&cell, LU_B, false), Ok(expected));
+        }
     }
 
     #[test]

@@ -29,6 +29,7 @@ pub fn strip(cell: &mut Cell, x0: Nm, x1: Nm, y0: Nm, net: &str, in_nwell: bool)
 
     let metal = Rect::new(x0, cy - CNT_A.value / 2 - M1_C1.value, x1, cy + CNT_A.value / 2 + M1_C1.value);
     cell.rect(METAL1, metal);
+    cell.pin(net, METAL1, metal);
     cell.label(METAL1_TEXT, net, Point::new((x0 + x1) / 2, cy));
     cell.ties.push(Tie { net: net.to_string(), diffusion, in_nwell });
 }

@@ -1,0 +1,530 @@
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+UNITS 
+    DATABASE MICRONS 1000 ; 
+END UNITS 
+MACRO nmos_4x4 
+    CLASS BLOCK  ;
+    ORIGIN 0 0 ;
+    SIZE 16.48 BY 11.02 ;
+    PIN D_0_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 3.08 5.58 3.28 ; 
+        END 
+    END D_0_0 
+    PIN G_0_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 1.02 5.58 1.28 ; 
+        END 
+    END G_0_0 
+    PIN S_0_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 1.48 5.58 1.68 ; 
+        END 
+    END S_0_0 
+    PIN D_0_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 3.08 8.04 3.28 ; 
+        END 
+    END D_0_1 
+    PIN G_0_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 1.02 8.04 1.28 ; 
+        END 
+    END G_0_1 
+    PIN S_0_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 1.48 8.04 1.68 ; 
+        END 
+    END S_0_1 
+    PIN D_0_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 3.08 10.5 3.28 ; 
+        END 
+    END D_0_2 
+    PIN G_0_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 1.02 10.5 1.28 ; 
+        END 
+    END G_0_2 
+    PIN S_0_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 1.48 10.5 1.68 ; 
+        END 
+    END S_0_2 
+    PIN D_0_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 3.08 12.96 3.28 ; 
+        END 
+    END D_0_3 
+    PIN G_0_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 1.02 12.96 1.28 ; 
+        END 
+    END G_0_3 
+    PIN S_0_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 1.48 12.96 1.68 ; 
+        END 
+    END S_0_3 
+    PIN D_1_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 5.66 5.58 5.86 ; 
+        END 
+    END D_1_0 
+    PIN G_1_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 3.6 5.58 3.86 ; 
+        END 
+    END G_1_0 
+    PIN S_1_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 4.06 5.58 4.26 ; 
+        END 
+    END S_1_0 
+    PIN D_1_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 5.66 8.04 5.86 ; 
+        END 
+    END D_1_1 
+    PIN G_1_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 3.6 8.04 3.86 ; 
+        END 
+    END G_1_1 
+    PIN S_1_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 4.06 8.04 4.26 ; 
+        END 
+    END S_1_1 
+    PIN D_1_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 5.66 10.5 5.86 ; 
+        END 
+    END D_1_2 
+    PIN G_1_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 3.6 10.5 3.86 ; 
+        END 
+    END G_1_2 
+    PIN S_1_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 4.06 10.5 4.26 ; 
+        END 
+    END S_1_2 
+    PIN D_1_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 5.66 12.96 5.86 ; 
+        END 
+    END D_1_3 
+    PIN G_1_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 3.6 12.96 3.86 ; 
+        END 
+    END G_1_3 
+    PIN S_1_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 4.06 12.96 4.26 ; 
+        END 
+    END S_1_3 
+    PIN D_2_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 8.24 5.58 8.44 ; 
+        END 
+    END D_2_0 
+    PIN G_2_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 6.18 5.58 6.44 ; 
+        END 
+    END G_2_0 
+    PIN S_2_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 6.64 5.58 6.84 ; 
+        END 
+    END S_2_0 
+    PIN D_2_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 8.24 8.04 8.44 ; 
+        END 
+    END D_2_1 
+    PIN G_2_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 6.18 8.04 6.44 ; 
+        END 
+    END G_2_1 
+    PIN S_2_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 6.64 8.04 6.84 ; 
+        END 
+    END S_2_1 
+    PIN D_2_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 8.24 10.5 8.44 ; 
+        END 
+    END D_2_2 
+    PIN G_2_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 6.18 10.5 6.44 ; 
+        END 
+    END G_2_2 
+    PIN S_2_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 6.64 10.5 6.84 ; 
+        END 
+    END S_2_2 
+    PIN D_2_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 8.24 12.96 8.44 ; 
+        END 
+    END D_2_3 
+    PIN G_2_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 6.18 12.96 6.44 ; 
+        END 
+    END G_2_3 
+    PIN S_2_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 6.64 12.96 6.84 ; 
+        END 
+    END S_2_3 
+    PIN D_3_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 10.82 5.58 11.02 ; 
+        END 
+    END D_3_0 
+    PIN G_3_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 8.76 5.58 9.02 ; 
+        END 
+    END G_3_0 
+    PIN S_3_0 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.52 9.22 5.58 9.42 ; 
+        END 
+    END S_3_0 
+    PIN D_3_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 10.82 8.04 11.02 ; 
+        END 
+    END D_3_1 
+    PIN G_3_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 8.76 8.04 9.02 ; 
+        END 
+    END G_3_1 
+    PIN S_3_1 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.98 9.22 8.04 9.42 ; 
+        END 
+    END S_3_1 
+    PIN D_3_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 10.82 10.5 11.02 ; 
+        END 
+    END D_3_2 
+    PIN G_3_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 8.76 10.5 9.02 ; 
+        END 
+    END G_3_2 
+    PIN S_3_2 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 8.44 9.22 10.5 9.42 ; 
+        END 
+    END S_3_2 
+    PIN D_3_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 10.82 12.96 11.02 ; 
+        END 
+    END D_3_3 
+    PIN G_3_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 8.76 12.96 9.02 ; 
+        END 
+    END G_3_3 
+    PIN S_3_3 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 10.9 9.22 12.96 9.42 ; 
+        END 
+    END S_3_3 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.4 0.42 16.08 0.68 ; 
+                RECT 0.4 0.4 0.66 11.02 ; 
+                RECT 15.82 0.4 16.08 11.02 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.13 1.68 1.29 2.85 ; 
+            RECT 2.01 1.91 2.17 3.08 ; 
+            RECT 2.89 1.68 3.05 2.85 ; 
+            RECT 1.06 3.08 3.12 3.28 ; 
+            RECT 1.06 1.48 3.12 1.68 ; 
+            RECT 1.06 1.02 3.12 1.28 ; 
+            RECT 0.4 3.08 1.06 3.28 ; 
+            RECT 0.4 1.48 1.06 1.68 ; 
+            RECT 0.4 1.02 1.06 1.28 ; 
+            RECT 3.59 1.68 3.75 2.85 ; 
+            RECT 4.47 1.91 4.63 3.08 ; 
+            RECT 5.35 1.68 5.51 2.85 ; 
+            RECT 6.05 1.68 6.21 2.85 ; 
+            RECT 6.93 1.91 7.09 3.08 ; 
+            RECT 7.81 1.68 7.97 2.85 ; 
+            RECT 8.51 1.68 8.67 2.85 ; 
+            RECT 9.39 1.91 9.55 3.08 ; 
+            RECT 10.27 1.68 10.43 2.85 ; 
+            RECT 10.97 1.68 11.13 2.85 ; 
+            RECT 11.85 1.91 12.01 3.08 ; 
+            RECT 12.73 1.68 12.89 2.85 ; 
+            RECT 13.43 1.68 13.59 2.85 ; 
+            RECT 14.31 1.91 14.47 3.08 ; 
+            RECT 15.19 1.68 15.35 2.85 ; 
+            RECT 13.36 3.08 15.42 3.28 ; 
+            RECT 13.36 1.48 15.42 1.68 ; 
+            RECT 13.36 1.02 15.42 1.28 ; 
+            RECT 15.42 3.08 16.08 3.28 ; 
+            RECT 15.42 1.48 16.08 1.68 ; 
+            RECT 15.42 1.02 16.08 1.28 ; 
+            RECT 1.13 4.26 1.29 5.43 ; 
+            RECT 2.01 4.49 2.17 5.66 ; 
+            RECT 2.89 4.26 3.05 5.43 ; 
+            RECT 1.06 5.66 3.12 5.86 ; 
+            RECT 1.06 4.06 3.12 4.26 ; 
+            RECT 1.06 3.6 3.12 3.86 ; 
+            RECT 0.4 5.66 1.06 5.86 ; 
+            RECT 0.4 4.06 1.06 4.26 ; 
+            RECT 0.4 3.6 1.06 3.86 ; 
+            RECT 3.59 4.26 3.75 5.43 ; 
+            RECT 4.47 4.49 4.63 5.66 ; 
+            RECT 5.35 4.26 5.51 5.43 ; 
+            RECT 6.05 4.26 6.21 5.43 ; 
+            RECT 6.93 4.49 7.09 5.66 ; 
+            RECT 7.81 4.26 7.97 5.43 ; 
+            RECT 8.51 4.26 8.67 5.43 ; 
+            RECT 9.39 4.49 9.55 5.66 ; 
+            RECT 10.27 4.26 10.43 5.43 ; 
+            RECT 10.97 4.26 11.13 5.43 ; 
+            RECT 11.85 4.49 12.01 5.66 ; 
+            RECT 12.73 4.26 12.89 5.43 ; 
+            RECT 13.43 4.26 13.59 5.43 ; 
+            RECT 14.31 4.49 14.47 5.66 ; 
+            RECT 15.19 4.26 15.35 5.43 ; 
+            RECT 13.36 5.66 15.42 5.86 ; 
+            RECT 13.36 4.06 15.42 4.26 ; 
+            RECT 13.36 3.6 15.42 3.86 ; 
+            RECT 15.42 5.66 16.08 5.86 ; 
+            RECT 15.42 4.06 16.08 4.26 ; 
+            RECT 15.42 3.6 16.08 3.86 ; 
+            RECT 1.13 6.84 1.29 8.01 ; 
+            RECT 2.01 7.07 2.17 8.24 ; 
+            RECT 2.89 6.84 3.05 8.01 ; 
+            RECT 1.06 8.24 3.12 8.44 ; 
+            RECT 1.06 6.64 3.12 6.84 ; 
+            RECT 1.06 6.18 3.12 6.44 ; 
+            RECT 0.4 8.24 1.06 8.44 ; 
+            RECT 0.4 6.64 1.06 6.84 ; 
+            RECT 0.4 6.18 1.06 6.44 ; 
+            RECT 3.59 6.84 3.75 8.01 ; 
+            RECT 4.47 7.07 4.63 8.24 ; 
+            RECT 5.35 6.84 5.51 8.01 ; 
+            RECT 6.05 6.84 6.21 8.01 ; 
+            RECT 6.93 7.07 7.09 8.24 ; 
+            RECT 7.81 6.84 7.97 8.01 ; 
+            RECT 8.51 6.84 8.67 8.01 ; 
+            RECT 9.39 7.07 9.55 8.24 ; 
+            RECT 10.27 6.84 10.43 8.01 ; 
+            RECT 10.97 6.84 11.13 8.01 ; 
+            RECT 11.85 7.07 12.01 8.24 ; 
+            RECT 12.73 6.84 12.89 8.01 ; 
+            RECT 13.43 6.84 13.59 8.01 ; 
+            RECT 14.31 7.07 14.47 8.24 ; 
+            RECT 15.19 6.84 15.35 8.01 ; 
+            RECT 13.36 8.24 15.42 8.44 ; 
+            RECT 13.36 6.64 15.42 6.84 ; 
+            RECT 13.36 6.18 15.42 6.44 ; 
+            RECT 15.42 8.24 16.08 8.44 ; 
+            RECT 15.42 6.64 16.08 6.84 ; 
+            RECT 15.42 6.18 16.08 6.44 ; 
+            RECT 1.13 9.42 1.29 10.59 ; 
+            RECT 2.01 9.65 2.17 10.82 ; 
+            RECT 2.89 9.42 3.05 10.59 ; 
+            RECT 1.06 10.82 3.12 11.02 ; 
+            RECT 1.06 9.22 3.12 9.42 ; 
+            RECT 1.06 8.76 3.12 9.02 ; 
+            RECT 0.4 10.82 1.06 11.02 ; 
+            RECT 0.4 9.22 1.06 9.42 ; 
+            RECT 0.4 8.76 1.06 9.02 ; 
+            RECT 3.59 9.42 3.75 10.59 ; 
+            RECT 4.47 9.65 4.63 10.82 ; 
+            RECT 5.35 9.42 5.51 10.59 ; 
+            RECT 6.05 9.42 6.21 10.59 ; 
+            RECT 6.93 9.65 7.09 10.82 ; 
+            RECT 7.81 9.42 7.97 10.59 ; 
+            RECT 8.51 9.42 8.67 10.59 ; 
+            RECT 9.39 9.65 9.55 10.82 ; 
+            RECT 10.27 9.42 10.43 10.59 ; 
+            RECT 10.97 9.42 11.13 10.59 ; 
+            RECT 11.85 9.65 12.01 10.82 ; 
+            RECT 12.73 9.42 12.89 10.59 ; 
+            RECT 13.43 9.42 13.59 10.59 ; 
+            RECT 14.31 9.65 14.47 10.82 ; 
+            RECT 15.19 9.42 15.35 10.59 ; 
+            RECT 13.36 10.82 15.42 11.02 ; 
+            RECT 13.36 9.22 15.42 9.42 ; 
+            RECT 13.36 8.76 15.42 9.02 ; 
+            RECT 15.42 10.82 16.08 11.02 ; 
+            RECT 15.42 9.22 16.08 9.42 ; 
+            RECT 15.42 8.76 16.08 9.02 ; 
+    END 
+END nmos_4x4 
+END LIBRARY 
+

@@ -1,0 +1,60 @@
+# Ammlay
+
+Ammlay is a Rust library of layout primitives for the IHP SG13G2 process, with an array compiler that tiles unit devices and writes their netlists. Its first product is a tunable first-order all-pass section for a receiver group-delay equalizer, built on the kit's 3.3 V thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) and cap_cmim.
+
+Every layout is drawn by the crate from placement data, and the netlister writes SPICE from the same data. No kit PCell, macro or cell is copied or instantiated.
+
+## Commands
+
+You need a machine with the ihp-sg13g2 kit under `PDK_ROOT`, Rust 1.95, Python 3, ngspice, Magic, Netgen, KLayout and `signoff` on the PATH. Both commands below do their own set-up (a Python environment in `.venv` and the crates) on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every layout and netlist from source into `build/`, then runs `signoff run` on the tiles and on the section |
+| `make test` | runs the Rust unit and command-line tests and the Python tests |
+
+`signoff` is a required tool. It is the project's sign-off, and a configuration is signed off only when the last line of its run reads `SIGNOFF PASS`. A run that ends `SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`, which CI prints. Nothing else signs a design off.
+
+Further targets are `make build` (layouts and netlists only), `make lef` (copies the built abstracts over the committed ones in `lef/`, which signoff compares with every new build), `make bench-gen` (the generator benchmark against the kit's KLayout PCells, reported in `doc/bench-gen.md`) and `make clean`.
+
+## Building cells
+
+    target/release/ammlay build NAME... --out build/ [--w UM] [--l UM] [--fingers N] [--kit ihp-sg13g2]
+
+A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `pmos` (sg13_hv_pmos). The sizes apply to one unit: W is its width over all fingers, and W per finger must be a whole number of 5 nm grid steps. The defaults are W = 2 um, L = 0.5 um and two fingers. The command writes `build/gds/NAME.gds`, `build/netlist/NAME.spice` and the LEF abstract `build/lef/NAME.lef`, and writes nothing at all when any name or size is refused.
+
+| Input | Refused when |
+|---|---|
+| L | below 0.45 um for nmos (Gat.a3) or 0.40 um for pmos (Gat.a4), or off the 5 nm grid |
+| W | below 0.30 um per finger (the kit's minimum), or off the grid per finger |
+| rows, columns | zero, or not a number |
+| device | not nmos or pmos |
+| kit | anything but ihp-sg13g2 |
+
+`ammlay rules` prints every layout rule that the generators use, by its name in the SG13G2 layout rules document.
+
+## Tiled arrays
+
+An array holds its unit devices in rows, and each row ends in a dummy device at both sides. A dummy has its drain, gate and source on the bulk net, and Metal1 spines at both sides of the array join every dummy to the tie strips. Each unit has its own drain, gate and source nets, labelled `D_r_c`, `G_r_c` and `S_r_c` on Metal1. The bulk net is `VSS` for nmos (a p+ substrate tie) and `VDD` for pmos (an n+ tie in the array's NWell).
+
+| Figure | Value |
+|---|---|
+| strap order of a unit, top to bottom | drain, diffusion, source, gate bar and gate contacts |
+| ties | a strip below the array, and one more strip before each row that would lie farther than 20 um from the last |
+| latch-up check | every diffusion lies within 20 um of one tie of its own well (LU.a, LU.b), measured on the placement at the diffusion's farthest corner |
+
+The tiler refuses an array that it cannot keep within LU.a or LU.b. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. signoff's LVS then compares the layout with the netlister's output.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `netlist`, `reference` (netlists from the request), `gds`, `lef`, `cells` and the `ammlay` command |
+| `lef/` | the committed LEF abstracts of the tiles, written by ammlay |
+| `signoff/` | the sign-off configurations (`tiles.toml`, `allpass.toml`), the locked specification `allpass.limits.toml` and the pending list |
+| `benches/` | ngspice testbenches and the scripts that write them |
+| `bench/` | the generator benchmark |
+| `studies/` | design studies outside sign-off |
+| `doc/` | reports and the design review table |
+| `scripts/setup.sh` | machine set-up, called by make and CI |
+| `.ci/run` | the CI job |
