@@ -1,3 +1,4 @@
+# pmos_4x2: written by ammlay from placement data; do not edit
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 

@@ -83,7 +83,8 @@ pub fn text(cell: &Cell) -> Result<String, String> {
     if !text.contains(&bad) {
         return Err(format!("the LEF of {} has no MACRO line", cell.name));
     }
-    Ok(text.replacen(&bad, &format!("MACRO {}", cell.name), 1))
+    let note = format!("# {}: written by ammlay from placement data; do not edit\n", cell.name);
+    Ok(note + &text.replacen(&bad, &format!("MACRO {}", cell.name), 1))
 }
 
 pub fn save(cell: &Cell, path: &Path) -> Result<(), String> {
