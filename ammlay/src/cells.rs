@@ -42,24 +42,51 @@ impl Options {
     }
 }
 
-/// Reads a cell name such as nmos_2x3: device, rows and columns.
-pub fn parse_name(name: &str) -> Result<(Device, usize, usize), String> {
-    let (device, size) = name
-        .rsplit_once('_')
-        .ok_or_else(|| format!("cell name '{name}' is not DEVICE_ROWSxCOLUMNS, such as nmos_2x3"))?;
+/// A parsed cell name: device, array size and any unit sizes that it carries.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct CellName {
+    pub device: Device,
+    pub rows: usize,
+    pub columns: usize,
+    pub w: Option<Nm>,
+    pub l: Option<Nm>,
+    pub fingers: Option<u32>,
+}
+
+/// Reads a cell name such as nmos_2x3 or nmos_2x3_w12_l0p5_nf4 ('p' is the decimal point).
+pub fn parse_name(name: &str) -> Result<CellName, String> {
+    let form = "DEVICE_ROWSxCOLUMNS[_wW][_lL][_nfN], such as nmos_2x3 or pmos_1x2_w4_l0p5_nf2";
+    let mut fields = name.split('_');
+    let device = fields.next().unwrap_or("");
+    let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
     let device = Device::parse(device)
         .ok_or_else(|| format!("cell '{name}': unknown device '{device}' (known: nmos, pmos)"))?;
     let (rows, columns) = size
         .split_once('x')
         .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
-    let number = |text: &str| {
+    let count = |text: &str| {
         if !text.is_empty() && text.chars().all(|c| c.is_ascii_digit()) && text.len() < 5 {
             Ok(text.parse::<usize>().unwrap())
         } else {
-            Err(format!("cell '{name}': '{text}' is not a count of rows or columns"))
+            Err(format!("cell '{name}': '{text}' is not a whole number"))
         }
     };
-    Ok((device, number(rows)?, number(columns)?))
+    let mut parsed = CellName { device, rows: count(rows)?, columns: count(columns)?, w: None, l: None, fingers: None };
+    for field in fields {
+        let length = |text: &str| {
+            parse_um(&text.replace('p', ".")).map_err(|e| format!("cell '{name}': {e}"))
+        };
+        if let Some(text) = field.strip_prefix("nf") {
+            parsed.fingers = Some(count(text)? as u32);
+        } else if let Some(text) = field.strip_prefix('w') {
+            parsed.w = Some(length(text)?);
+        } else if let Some(text) = field.strip_prefix('l') {
+            parsed.l = Some(length(text)?);
+        } else {
+            return Err(format!("cell '{name}': field '{field}' is not wW, lL or nfN; the form is {form}"));
+        }
+    }
+    Ok(parsed)
 }
 
 /// A cell with its views, before anything is written.
@@ -71,8 +98,12 @@ pub struct Built {
 
 pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     tech::check_kit(&options.kit).map_err(|e| e.to_string())?;
-    let (device, rows, columns) = parse_name(name)?;
-    let unit = UnitMos::new(device, options.w, options.l, options.fingers).map_err(|e| format!("cell '{name}': {e}"))?;
+    let parsed = parse_name(name)?;
+    let (device, rows, columns) = (parsed.device, parsed.rows, parsed.columns);
+    let w = parsed.w.unwrap_or(options.w);
+    let l = parsed.l.unwrap_or(options.l);
+    let fingers = parsed.fingers.unwrap_or(options.fingers);
+    let unit = UnitMos::new(device, w, l, fingers).map_err(|e| format!("cell '{name}': {e}"))?;
     let array = MosArray::new(unit, rows, columns).map_err(|e| format!("cell '{name}': {e}"))?;
     let cell = array.build(name).map_err(|e| format!("cell '{name}': {e}"))?;
 
@@ -81,9 +112,9 @@ pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     let expected = reference::array_netlist(&ArrayRequest {
         name: name.to_string(),
         device,
-        w: options.w,
-        l: options.l,
-        fingers: options.fingers,
+        w,
+        l,
+        fingers,
         rows,
         columns,
     });
@@ -127,8 +158,14 @@ mod tests {
 
     #[test]
     fn reads_cell_names() {
-        assert_eq!(parse_name("nmos_2x3"), Ok((Device::HvNmos, 2, 3)));
-        assert_eq!(parse_name("pmos_4x1"), Ok((Device::HvPmos, 4, 1)));
+        let plain = |device, rows, columns| CellName { device, rows, columns, w: None, l: None, fingers: None };
+        assert_eq!(parse_name("nmos_2x3"), Ok(plain(Device::HvNmos, 2, 3)));
+        assert_eq!(parse_name("pmos_4x1"), Ok(plain(Device::HvPmos, 4, 1)));
+        let sized = parse_name("nmos_1x2_w12_l0p45_nf4").unwrap();
+        assert_eq!((sized.w, sized.l, sized.fingers), (Some(12_000), Some(450), Some(4)));
+        assert!(parse_name("nmos_1x2_w1p003").unwrap_err().contains("grid"));
+        assert!(parse_name("nmos_1x2_q3").unwrap_err().contains("field 'q3'"));
+        assert!(parse_name("nmos_1x2_nfx").is_err());
         assert!(parse_name("nmos").is_err());
         assert!(parse_name("nmos_2y3").is_err());
         assert!(parse_name("nmos_-1x3").is_err());
@@ -140,6 +177,8 @@ mod tests {
         let options = Options::default();
         assert!(build("nmos_0x2", &options).err().unwrap().contains("at least one row"));
         assert!(build("nmos_2x0", &options).err().unwrap().contains("at least one row"));
+        assert!(build("nmos_1x1_l0p4", &options).err().unwrap().contains("Gat.a3"));
+        assert!(build("pmos_1x1_l0p4", &options).is_ok());
         let nokit = Options { kit: "nokit".into(), ..Options::default() };
         assert!(build("nmos_1x1", &nokit).err().unwrap().contains("nokit"));
     }

@@ -1,0 +1,102 @@
+Design review table
+===================
+
+This table follows every finding of the design review of the all-pass plan (Design review of the all-pass plan, the findings table) and every case of the second review of the plan that held. Each row names the failing case, its severity, the fix and the test or run that covers it. A test that does not exist yet is written as such, and the pending row ``ammlay:review:findings`` stays in the pending list until every row here has its test or run in CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One absolute VC_MIN cannot cover every corner, because AGND = VDD/2 moves the source of R_M by 330 mV between supplies.
+     - serious
+     - VC is referred to AGND (VC_MIN = AGND + 1.10 V, VC_MAX = VDD), both in the sizes file.
+     - Not written yet. The ac bench at all five corners and a sizing test that reads VC_MIN from the sizes file. Second-review case 4 shows that AGND + 1.10 V is too high for a fast die at 2.97 V.
+   * - 2
+     - The diamond W buffer's substrate-bulk NMOS followers give gamma of about 0.85, so B2_min fails above f0.
+     - serious
+     - Class-AB followers inside an error-amplifier loop, gamma >= 0.95 to 18 MHz.
+     - Not written yet. A W buffer gain bench at five corners and the ac bench (B2).
+   * - 3
+     - A translinear replica bias runs the output pair far below its design current, so \|Z\| at OUT misses B4.
+     - serious
+     - A bias loop senses the output devices, and the pair is sized for B4 at ss cold by simulation.
+     - Not written yet. The zout bench (B4) and the output-pair fault.
+   * - 4
+     - The Zn copies and the XN output pair run at different drain voltages, which gives about 20 mV of systematic offset.
+     - serious
+     - Cascoded X output pairs with the cascode bias of their copies, at about 30 uA.
+     - Not written yet. The offset bench (B6, B6_sample) and a copy-ratio bench on the conveyor.
+   * - 5
+     - The offset budget was taken at 6.4 kohm, while R_M reaches 22 kohm at VC_MIN at ss cold.
+     - serious
+     - The offset bench runs at VC_MIN, with 90 um2 copies at 30 uA.
+     - Not written yet. The offset bench at VC_MIN, ``make mc300`` and the crossings study.
+   * - 6
+     - A measure of f0 at a -90 degree phase of OUT/IN does not exist, because the phase runs from +180 to 0 degrees.
+     - serious
+     - f0 is taken where the phase of OUT/IN falls through +90 degrees, and a sweep without that crossing is a failed measurement.
+     - Not written yet. Tests of the f0 measurement on ideal decks of both signs and on a sweep without a crossing.
+   * - 7
+     - 1/gds cannot be read from the extracted netlist, and C from w and l ignores the corner's cap_carea.
+     - serious
+     - The f0check bench is a command bench that simulates the triode device and the extracted capacitor under the corner header.
+     - Not written yet. The f0check bench (A1) and its tests with a missing device and a garbled netlist.
+   * - 8
+     - The W buffer's current spreads with the corners, about 2.3 times from ss cold to ff hot.
+     - minor
+     - The buffer is budgeted at ff hot (460 uA for the output pair).
+     - Not written yet. The idd bench (B5) at ff hot.
+   * - 9
+     - The kit's DRC deck takes about 10 s per tile on 2 cores, not 5 s.
+     - minor
+     - The tiles are budgeted at 18 minutes, and a whole run is timed in the first step.
+     - The CI run of the layout compiler core. A whole ``.ci/run`` on two cores is timed in that work's closing note.
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. The shortest run that shows each case is in ``studies/second-review``, and the figures below come from its ``run.sh`` (ngspice 45, tt unless a corner is named). Cases 1 and 5 were argued, not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A section that oscillates at VC_MIN or at VC = VDD passes every row, because only the thd bench runs a transient and it runs at the 5 MHz setting. The X loop gain scales with R_M/2, which spans about 0.54 to 11 kohm over the VC range and corners. Start-up from a railed ZN is never simulated.
+     - serious
+     - A gating transient bench on the extracted section: a supply ramp, then a small step at IN, at VC_MIN, at the 5 MHz setting and at VC = VDD, in every corner. It fails on sustained ringing or on ringing that decays slowly, and it includes a start from ZN held at either rail.
+     - Not built yet. The section does not exist, so the case stands under ``ammlay:review:findings`` and ``ammlay:block:allpass``.
+   * - 2
+     - With one tail for the six DD devices, V(XP) - V(XN) gains a term in (v_in^2 + v_out^2)/Vov. It vanishes at f0, where B3 is measured, but not below f0. The study gives 7.95 % HD2 at OUT at 1 MHz and 0.049 % at 5 MHz with a shared tail, and 0.012 % and 0.003 % with three tails. A hand estimate gives 7.8 % at 1 MHz.
+     - serious
+     - Each of the three pairs of a DD stage has its own matched tail, and the DD pair primitive has three tail ports. The thd bench also runs at 1 MHz with VC set for f0 = 5 MHz, to the same 1 % limit.
+     - Not built yet. The case stands under ``ammlay:primitive:ddpair`` and the B3 row.
+   * - 3
+     - OUT feeds back through Y3, so the measured impedance is Z_buffer s/(s + gamma w0) and depends on VC. A 140 ohm buffer reads 94.6 ohm at VC = VDD and 138.8 ohm at VC_MIN at ss cold, and 125.2 ohm at the 5 MHz setting.
+     - serious
+     - zout_max_ohm is the largest \|Z\| over VC_MIN, the 5 MHz setting and VC = VDD. The W buffer is sized at VC_MIN, and the output-pair fault runs under the same settings.
+     - Not built yet. The case stands under the B4 row.
+   * - 4
+     - A fast die at 2.97 V gives f0 = 4.68 MHz (-40 C) and 4.81 MHz (125 C) at VC_MIN = AGND + 1.10 V, above the 4 MHz limit, because the locked ff corners run only at 3.63 V (2.93 and 3.58 MHz there).
+     - serious
+     - The sizing takes W/L, C, VC_MIN and the copies together, with ff at 2.97 V at both temperatures and the offset at ss cold. VC_MIN must be at most about AGND + 1.05 V. At AGND + 1.03 V, R_M at VC_MIN rises to 27.6 kohm at tt and 74.8 kohm at ss cold, where the gate drive equals Vth, so the offset budget and the inversion claim must be redone.
+     - Still open. The case stands under ``ammlay:sizing`` and ``ammlay:study:crossings``, and those crossings must become gating project checks.
+   * - 5
+     - The tiled arrays took their LVS schematic from the same placement as their GDS, so a unit that the tiler turned into a dummy, or two exchanged gate nets, would pass LVS.
+     - serious
+     - ``ammlay build`` writes each array's netlist again from the request alone (device, sizes, rows, columns) and fails when the netlister's output differs from it. signoff's LVS compares the GDS with the netlister's output, so the layout is held to the request through both.
+     - Fixed. The Rust tests ``reference::tests::finds_a_unit_turned_into_a_dummy``, ``finds_exchanged_gate_nets``, ``finds_a_wrong_size`` and ``agrees_with_the_tiler_at_every_size`` run in CI. The DD pair and mirror arrays must get the same treatment when they are built.

@@ -10,7 +10,7 @@ You need a machine with the ihp-sg13g2 kit under `PDK_ROOT`, Rust 1.95, Python 3
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds every layout and netlist from source into `build/`, then runs `signoff run` on the tiles and on the section |
+| `make signoff` | builds every layout and netlist from source into `build/`, then runs `signoff run` on the tiles, on the size sweep and on the section |
 | `make test` | runs the Rust unit and command-line tests and the Python tests |
 
 `signoff` is a required tool. It is the project's sign-off, and a configuration is signed off only when the last line of its run reads `SIGNOFF PASS`. A run that ends `SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`, which CI prints. Nothing else signs a design off.
@@ -21,7 +21,7 @@ Further targets are `make build` (layouts and netlists only), `make lef` (copies
 
     target/release/ammlay build NAME... --out build/ [--w UM] [--l UM] [--fingers N] [--kit ihp-sg13g2]
 
-A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `pmos` (sg13_hv_pmos). The sizes apply to one unit: W is its width over all fingers, and W per finger must be a whole number of 5 nm grid steps. The defaults are W = 2 um, L = 0.5 um and two fingers. The command writes `build/gds/NAME.gds`, `build/netlist/NAME.spice` and the LEF abstract `build/lef/NAME.lef`, and writes nothing at all when any name or size is refused.
+A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `pmos` (sg13_hv_pmos). A name may also carry the unit's sizes, as in `nmos_3x2_w12_l2_nf2`, with `p` for the decimal point (`l0p45` is 0.45 um). Sizes in the name take precedence over the options. The sizes apply to one unit: W is its width over all fingers, and W per finger must be a whole number of 5 nm grid steps. The defaults are W = 2 um, L = 0.5 um and two fingers. The command writes `build/gds/NAME.gds`, `build/netlist/NAME.spice` and the LEF abstract `build/lef/NAME.lef`, and writes nothing at all when any name or size is refused.
 
 | Input | Refused when |
 |---|---|
@@ -43,7 +43,17 @@ An array holds its unit devices in rows, and each row ends in a dummy device at 
 | ties | a strip below the array, and one more strip before each row that would lie farther than 20 um from the last |
 | latch-up check | every diffusion lies within 20 um of one tie of its own well (LU.a, LU.b), measured on the placement at the diffusion's farthest corner |
 
-The tiler refuses an array that it cannot keep within LU.a or LU.b. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. signoff's LVS then compares the layout with the netlister's output.
+The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. signoff's LVS then compares the layout with the netlister's output.
+
+## Sign-off configurations
+
+| Configuration | Cells | Bench |
+|---|---|---|
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, with LEF abstracts | `tiles_dc` |
+| `signoff/sizes.toml` | 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
+| `signoff/allpass.toml` | the all-pass section, with the locked specification | none yet |
+
+Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V and compare its drain current with a kit device of the same size in the same deck. Row T1 allows 1 %. The decks are written by `benches/gen_tiles_dc.py`, and `make build` fails when a committed deck differs from what the script writes.
 
 ## Repository
 
