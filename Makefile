@@ -26,7 +26,7 @@ $(AMMLAY): .venv/setup.done $(SOURCES)
 # build the cells and check the committed decks against their writer
 build: $(AMMLAY)
 	$(AMMLAY) build $(TILES) --out build/
-	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set sizes --list) --out build/
+	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set sizes --list) --out build/sizes/
 	mkdir -p build/benches
 	for set in tiles sizes; do \
 	  $(PYTHON) benches/gen_tiles_dc.py --set $$set --out build/benches/$${set}_dc.sp && \
