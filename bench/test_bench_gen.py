@@ -25,6 +25,26 @@ def fake_program(folder, name, body):
     return path
 
 
+FAKE_AMMLAY = """
+    import os, sys
+    folder = os.path.join(sys.argv[sys.argv.index("--out") + 1], "gds")
+    os.makedirs(folder)
+    for name in sys.argv[2:sys.argv.index("--out")]:
+        open(os.path.join(folder, name + ".gds"), "w").write("GDS")
+"""
+
+
+def fake_klayout(folder, kinds):
+    return fake_program(folder, "klayout", f"""
+        import os, sys
+        folder = sys.argv[sys.argv.index("-rd") + 1].split("=", 1)[1]
+        for kind in {kinds!r}:
+            for rows in range(1, 5):
+                for columns in range(1, 5):
+                    open(os.path.join(folder, f"{{kind}}_{{rows}}x{{columns}}.gds"), "w").write("GDS")
+    """)
+
+
 def test_all_tiles_pass(tmp_path):
     write_tiles(tmp_path, bench_gen.TILES)
     bench_gen.check_outputs(tmp_path, bench_gen.TILES)
@@ -84,20 +104,8 @@ def test_report_missed_goal(tmp_path):
 
 
 def test_run_fails_on_missing_tile(tmp_path, capsys):
-    ammlay = fake_program(tmp_path, "ammlay", """
-        import os, sys
-        folder = os.path.join(sys.argv[sys.argv.index("--out") + 1], "gds")
-        os.makedirs(folder)
-        for name in sys.argv[2:sys.argv.index("--out")]:
-            open(os.path.join(folder, name + ".gds"), "w").write("GDS")
-    """)
-    klayout = fake_program(tmp_path, "klayout", """
-        import os, sys
-        folder = sys.argv[sys.argv.index("-rd") + 1].split("=", 1)[1]
-        for rows in range(1, 5):
-            for columns in range(1, 5):
-                open(os.path.join(folder, f"nmos_{rows}x{columns}.gds"), "w").write("GDS")
-    """)
+    ammlay = fake_program(tmp_path, "ammlay", FAKE_AMMLAY)
+    klayout = fake_klayout(tmp_path, ("nmos",))
     report = tmp_path / "bench-gen.md"
 
     code = bench_gen.main(["--ammlay", ammlay, "--klayout", klayout, "--repeat", "2",
@@ -109,21 +117,8 @@ def test_run_fails_on_missing_tile(tmp_path, capsys):
 
 
 def test_run_writes_report(tmp_path):
-    ammlay = fake_program(tmp_path, "ammlay", """
-        import os, sys
-        folder = os.path.join(sys.argv[sys.argv.index("--out") + 1], "gds")
-        os.makedirs(folder)
-        for name in sys.argv[2:sys.argv.index("--out")]:
-            open(os.path.join(folder, name + ".gds"), "w").write("GDS")
-    """)
-    klayout = fake_program(tmp_path, "klayout", """
-        import os, sys
-        folder = sys.argv[sys.argv.index("-rd") + 1].split("=", 1)[1]
-        for kind in ("nmos", "pmos"):
-            for rows in range(1, 5):
-                for columns in range(1, 5):
-                    open(os.path.join(folder, f"{kind}_{rows}x{columns}.gds"), "w").write("GDS")
-    """)
+    ammlay = fake_program(tmp_path, "ammlay", FAKE_AMMLAY)
+    klayout = fake_klayout(tmp_path, ("nmos", "pmos"))
     report = tmp_path / "bench-gen.md"
 
     code = bench_gen.main(["--ammlay", ammlay, "--klayout", klayout, "--repeat", "1",

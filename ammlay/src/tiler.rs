@@ -3,7 +3,7 @@
 use crate::geometry::{Nm, Point, Rect};
 use crate::placement::{Cell, Instance, Role};
 use crate::primitives::tie::{self, TIE_HEIGHT};
-use crate::primitives::unit_mos::{MosNets, UnitMos, GATE_BAR, STRAP_HEIGHT};
+use crate::primitives::unit_mos::{MosNets, UnitMos, GATE_BAR};
 use crate::tech::*;
 use std::fmt;
 
@@ -45,6 +45,8 @@ pub const COLUMN_GAP: Nm = 400;
 pub const ROW_GAP: Nm = 300;
 pub const SPINE_WIDTH: Nm = 260;
 pub const TIE_GAP: Nm = 300;
+/// ThickGateOx beyond the outermost diffusion: TGO.c with a margin of 60 nm.
+pub const OXIDE_MARGIN: Nm = TGO_C.value + 60;
 
 impl MosArray {
     pub fn new(unit: UnitMos, rows: usize, columns: usize) -> Result<MosArray, ArrayError> {
@@ -175,11 +177,10 @@ impl MosArray {
                 cell.rect(PSD, Rect::new(x0, y0 - PSD_I1.value, x1, y0 + wf + PSD_I1.value));
             }
         }
-        debug_assert_eq!(STRAP_HEIGHT, 200);
 
         // cover with thick oxide and well
         let active = cell.bbox_on(ACTIV).expect("an array has diffusion");
-        cell.rect(THICKGATEOX, active.grow(TGO_C.value + 60));
+        cell.rect(THICKGATEOX, active.grow(OXIDE_MARGIN));
         if in_nwell {
             cell.rect(NWELL, active.grow(NW_C1.value.max(NW_E1.value)));
         }

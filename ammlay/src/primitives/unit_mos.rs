@@ -67,7 +67,6 @@ pub const SOURCE_STRAP: (Nm, Nm) = (-400, -200);
 pub const GATE_STRAP: (Nm, Nm) = (-860, -600);
 pub const GATE_BAR: (Nm, Nm) = (-880, -580);
 pub const GATE_CONTACT: (Nm, Nm) = (-810, -650);
-pub const STRAP_HEIGHT: Nm = 200;
 
 /// Outer source/drain: contact enclosure, contact and contact-to-gate space.
 pub const SD_OUTER: Nm = CNT_C.value + CNT_A.value + CNT_F.value;
@@ -151,7 +150,6 @@ impl UnitMos {
     pub fn draw(&self, name: &str, nets: &MosNets) -> Cell {
         let mut cell = Cell::new(name);
         let wf = self.finger_width();
-        let length = self.diffusion_length();
         let half = CNT_A.value / 2;
 
         // diffusion and gates
@@ -190,13 +188,8 @@ impl UnitMos {
         }
 
         // strap drains, sources and gates
-        let straps = [
-            (Rect::new(0, wf + DRAIN_STRAP.0, length, wf + DRAIN_STRAP.1), &nets.drain),
-            (Rect::new(0, SOURCE_STRAP.0, length, SOURCE_STRAP.1), &nets.source),
-            (Rect::new(0, GATE_STRAP.0, length, GATE_STRAP.1), &nets.gate),
-        ];
-        for (rect, _) in &straps {
-            cell.rect(METAL1, *rect);
+        for strap in self.straps() {
+            cell.rect(METAL1, strap);
         }
 
         cell.devices.push(DeviceInstance {

@@ -7,14 +7,14 @@ This page compares how long Ammlay and the IHP kit's KLayout PCells take to writ
 
 | Generator | Median wall time (s) | Runs |
 | --- | ---: | ---: |
-| Ammlay | 0.021 | 3 |
-| KLayout PCells | 2.470 | 3 |
+| Ammlay | 0.019 | 3 |
+| KLayout PCells | 2.271 | 3 |
 
-KLayout took 118.7 times as long as Ammlay. The goal is for Ammlay to be at least 10 times faster than the KLayout PCells. This run met the goal.
+KLayout took 119.0 times as long as Ammlay. The goal is for Ammlay to be at least 10 times faster than the KLayout PCells. This run met the goal.
 
 ## Run
 
-These figures come from the run of Thu Dec 24 21:12:34 UTC 2026. The host has 8 cores and both tools could use all of them. Each wall time covers one whole command, including the program's start, and every run wrote into a fresh folder. Ammlay's time also covers the netlist and the LEF abstract that it writes for each tile. After each run the benchmark checked that all the tiles were written and none was empty.
+These figures come from the run of Thu Dec 24 21:27:23 UTC 2026. The host has 8 cores and both tools could use all of them. Each wall time covers one whole command, including the program's start, and every run wrote into a fresh folder. Ammlay's time also covers the netlist and the LEF abstract that it writes for each tile. After each run the benchmark checked that all the tiles were written and none was empty.
 
 The Ammlay command was
 
