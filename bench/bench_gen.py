@@ -12,8 +12,11 @@ import tempfile
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+from gen_tiles_dc import TILES  # noqa: E402
+
 GOAL = 10.0
-TILES = [f"{kind}_{rows}x{columns}" for kind in ("nmos", "pmos") for rows in range(1, 5) for columns in range(1, 5)]
 
 
 class BenchError(Exception):

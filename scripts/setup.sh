@@ -6,16 +6,6 @@ cd "$(dirname "$0")/.."
 export RUSTUP_HOME=${RUSTUP_HOME:-/root/.rustup}
 export PATH="/root/.cargo/bin:$PATH"
 
-# install missing Debian packages
-missing=()
-command -v make >/dev/null || missing+=(make)
-command -v git >/dev/null || missing+=(git)
-if [ ${#missing[@]} -gt 0 ]; then
-  echo "setup: installing ${missing[*]} from Debian"
-  apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
-fi
-
 # check the flow's tools
 for tool in cargo python3 signoff ngspice magic netgen klayout; do
   if ! command -v "$tool" >/dev/null; then

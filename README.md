@@ -53,7 +53,7 @@ The tiler refuses an array that it cannot keep within LU.a or LU.b, which happen
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
 | `signoff/allpass.toml` | the all-pass section, with the locked specification | none yet |
 
-Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V and compare its drain current with a kit device of the same size in the same deck. Row T1 allows 1 %. The decks are written by `benches/gen_tiles_dc.py`, and `make build` fails when a committed deck differs from what the script writes.
+Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V and compare its drain current with a kit device of the same size in the same deck. Row T1 allows 1 %. The decks and the cell lists are written by `benches/gen_tiles_dc.py`, and `make test` fails when a committed deck or a configuration's cell list differs from what the script gives.
 
 ## Repository
 
