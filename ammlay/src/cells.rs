@@ -1,6 +1,6 @@
 //! Named cells and their views
 
-use crate::geometry::{parse_um, Nm};
+use crate::geometry::{parse_um, Nm, Point};
 use crate::netlist;
 use crate::placement::Cell;
 use crate::primitives::unit_mos::UnitMos;
@@ -65,19 +65,25 @@ pub fn parse_name(name: &str) -> Result<CellName, String> {
         .split_once('x')
         .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
     let count = |text: &str| {
-        if !text.is_empty() && text.chars().all(|c| c.is_ascii_digit()) && text.len() < 5 {
-            Ok(text.parse::<usize>().unwrap())
-        } else {
-            Err(format!("cell '{name}': '{text}' is not a whole number"))
+        if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
+            return Err(format!("cell '{name}': '{text}' is not a whole number"));
         }
+        text.parse::<u32>().map_err(|_| format!("cell '{name}': {text} is too large a number"))
     };
-    let mut parsed = CellName { device, rows: count(rows)?, columns: count(columns)?, w: None, l: None, fingers: None };
+    let mut parsed = CellName {
+        device,
+        rows: count(rows)? as usize,
+        columns: count(columns)? as usize,
+        w: None,
+        l: None,
+        fingers: None,
+    };
     for field in fields {
         let length = |text: &str| {
             parse_um(&text.replace('p', ".")).map_err(|e| format!("cell '{name}': {e}"))
         };
         if let Some(text) = field.strip_prefix("nf") {
-            parsed.fingers = Some(count(text)? as u32);
+            parsed.fingers = Some(count(text)?);
         } else if let Some(text) = field.strip_prefix('w') {
             parsed.w = Some(length(text)?);
         } else if let Some(text) = field.strip_prefix('l') {
@@ -106,6 +112,7 @@ pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     let unit = UnitMos::new(device, w, l, fingers).map_err(|e| format!("cell '{name}': {e}"))?;
     let array = MosArray::new(unit, rows, columns).map_err(|e| format!("cell '{name}': {e}"))?;
     let cell = array.build(name).map_err(|e| format!("cell '{name}': {e}"))?;
+    check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
 
     // hold the placement to the request
     let spice = netlist::write(&cell);
@@ -121,6 +128,23 @@ pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     reference::compare(&spice, &expected)
         .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
     Ok(Built { cell, spice, expected })
+}
+
+/// Fails when any shape, label or pin of the cell lies beyond xy.max from the origin.
+pub fn check_coordinates(cell: &Cell) -> Result<(), String> {
+    let limit = tech::MAX_COORDINATE;
+    let range = -limit.value..=limit.value;
+    let rects = cell.shapes.iter().map(|s| s.rect).chain(cell.pins.iter().map(|p| p.rect));
+    let points = rects.flat_map(|r| r.corners()).chain(cell.labels.iter().map(|label| label.at));
+    for Point { x, y } in points {
+        if !range.contains(&x) || !range.contains(&y) {
+            return Err(format!(
+                "a shape at ({x}, {y}) nm lies beyond the {} nm of {}, too far for GDS coordinates",
+                limit.value, limit.name
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// Builds every cell first and writes the views only when all of them are good.
@@ -140,13 +164,13 @@ pub fn build_all(names: &[String], options: &Options, out: &Path) -> Result<Vec<
         fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
     }
     let mut written = Vec::new();
-    for b in &built {
-        let gds = gds_dir.join(format!("{}.gds", b.cell.name));
-        crate::gds::save(&b.cell, &gds)?;
-        let spice = netlist_dir.join(format!("{}.spice", b.cell.name));
-        fs::write(&spice, &b.spice).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
-        let lef = lef_dir.join(format!("{}.lef", b.cell.name));
-        crate::lef::save(&b.cell, &lef)?;
+    for views in &built {
+        let gds = gds_dir.join(format!("{}.gds", views.cell.name));
+        crate::gds::save(&views.cell, &gds)?;
+        let spice = netlist_dir.join(format!("{}.spice", views.cell.name));
+        fs::write(&spice, &views.spice).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
+        let lef = lef_dir.join(format!("{}.lef", views.cell.name));
+        crate::lef::save(&views.cell, &lef)?;
         written.extend([gds, spice, lef]);
     }
     Ok(written)
@@ -155,6 +179,7 @@ pub fn build_all(names: &[String], options: &Options, out: &Path) -> Result<Vec<
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::geometry::Rect;
 
     #[test]
     fn reads_cell_names() {
@@ -170,6 +195,63 @@ mod tests {
         assert!(parse_name("nmos_2y3").is_err());
         assert!(parse_name("nmos_-1x3").is_err());
         assert!(parse_name("bjt_1x1").unwrap_err().contains("unknown device"));
+        assert_eq!(parse_name("nmos_99999x1").unwrap().rows, 99_999);
+        assert!(parse_name("nmos_4294967296x1").unwrap_err().contains("too large"));
+        assert!(parse_name("nmos_1x1_nf4294967297").unwrap_err().contains("too large"));
+    }
+
+    #[test]
+    fn refuses_names_past_the_bounds() {
+        let options = Options::default();
+        println!("rows, columns and sizes past their bounds");
+        assert!(build("nmos_257x1", &options).err().unwrap().contains("rows.max"));
+        assert!(build("pmos_1x257", &options).err().unwrap().contains("columns.max"));
+        assert!(build("nmos_99999x1", &options).err().unwrap().contains("rows.max"));
+        assert!(build("nmos_1x1_l10p005", &options).err().unwrap().contains("L.max"));
+        assert!(build("nmos_1x1_w30p3_nf101", &options).err().unwrap().contains("NG.max"));
+        assert!(build("nmos_1x1_w20p005_nf1", &options).err().unwrap().contains("Wfinger.max"));
+        assert!(build("nmos_1x1_w2000p5_nf100", &options).err().unwrap().contains("W.max"));
+        let long = Options { l: 1_100_000_000, ..Options::default() };
+        assert!(build("nmos_1x1", &long).err().unwrap().contains("L.max"));
+    }
+
+    #[test]
+    fn builds_just_inside_the_bounds() {
+        let options = Options::default();
+        println!("rows, columns and sizes at their bounds");
+        assert!(build("pmos_1x1_l10", &options).is_ok());
+        assert!(build("nmos_1x1_w30_nf100", &options).is_ok());
+        assert!(build("nmos_256x1_w0p3_nf1", &options).is_ok());
+        assert!(build("pmos_1x256_w0p3_nf1", &options).is_ok());
+    }
+
+    fn probe(rect: Rect, label: Point) -> Cell {
+        let mut cell = Cell::new("probe");
+        cell.rect(tech::METAL1, rect);
+        cell.label(tech::METAL1_TEXT, "VSS", label);
+        cell
+    }
+
+    #[test]
+    fn refuses_coordinates_beyond_the_bound() {
+        let edge = tech::MAX_COORDINATE.value;
+        let inside = Rect::new(-edge, -edge, edge, edge);
+        assert_eq!(check_coordinates(&probe(inside, Point::new(edge, -edge))), Ok(()));
+        for (rect, label) in [
+            (Rect::new(0, 0, edge + 5, 10), Point::new(0, 0)),
+            (Rect::new(-edge - 5, 0, 0, 10), Point::new(0, 0)),
+            (Rect::new(0, 0, 10, edge + 5), Point::new(0, 0)),
+            (Rect::new(0, -edge - 5, 10, 0), Point::new(0, 0)),
+            (Rect::new(0, 0, 10, 10), Point::new(0, edge + 1)),
+            (Rect::new(0, 0, 10, 10), Point::new(i64::MIN, 0)),
+            (Rect::new(0, 0, 1 << 32, 10), Point::new(0, 0)),
+        ] {
+            let error = check_coordinates(&probe(rect, label)).unwrap_err();
+            assert!(error.contains("xy.max"), "{error}");
+        }
+        let mut pinned = probe(Rect::new(0, 0, 10, 10), Point::new(0, 0));
+        pinned.pin("VSS", tech::METAL1, Rect::new(0, 0, 10, edge + 5));
+        assert!(check_coordinates(&pinned).is_err());
     }
 
     #[test]

@@ -1,8 +1,7 @@
 //! The ammlay command
 
 use ammlay::cells::{build_all, Options};
-use ammlay::geometry::um;
-use ammlay::tech::RULES;
+use ammlay::tech::{LIMITS, RULES};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -41,8 +40,8 @@ fn run(args: &[String]) -> Result<(), String> {
             Ok(())
         }
         Some("rules") => {
-            for rule in RULES {
-                println!("{:<7} {:>10} {:<52} {}", rule.name, um(rule.value), rule.text, rule.section);
+            for rule in RULES.iter().chain(LIMITS) {
+                println!("{:<11} {:>10} {:<3}  {:<52} {}", rule.name, rule.number(), rule.unit(), rule.text, rule.section);
             }
             Ok(())
         }

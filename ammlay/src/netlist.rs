@@ -5,18 +5,18 @@ use crate::placement::{Cell, DeviceInstance};
 use std::collections::BTreeMap;
 use std::fmt;
 
-pub fn device_line(d: &DeviceInstance) -> String {
+pub fn device_line(device: &DeviceInstance) -> String {
     format!(
         "X{} {} {} {} {} {} w={} l={} ng={}",
-        d.name,
-        d.drain,
-        d.gate,
-        d.source,
-        d.bulk,
-        d.device.model(),
-        spice_um(d.w),
-        spice_um(d.l),
-        d.fingers
+        device.name,
+        device.drain,
+        device.gate,
+        device.source,
+        device.bulk,
+        device.device.model(),
+        spice_um(device.w),
+        spice_um(device.l),
+        device.fingers
     )
 }
 
@@ -40,11 +40,6 @@ fn subcircuit(name: &str, ports: &[String], lines: &[String], origin: &str) -> S
 pub fn write(cell: &Cell) -> String {
     let lines: Vec<String> = cell.devices.iter().map(device_line).collect();
     subcircuit(&cell.name, &cell.ports, &lines, "from placement data")
-}
-
-/// Writes a subcircuit from device lines computed elsewhere.
-pub fn write_lines(name: &str, ports: &[String], lines: &[String], origin: &str) -> String {
-    subcircuit(name, ports, lines, origin)
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -86,7 +81,7 @@ pub fn parse(text: &str) -> Result<Subcircuit, NetlistError> {
             (".subckt", None) if words.len() >= 2 => {
                 current = Some(Subcircuit {
                     name: words[1].to_string(),
-                    ports: words[2..].iter().map(|w| w.to_string()).collect(),
+                    ports: words[2..].iter().map(|word| word.to_string()).collect(),
                     devices: BTreeMap::new(),
                 });
             }
@@ -108,24 +103,24 @@ pub fn parse(text: &str) -> Result<Subcircuit, NetlistError> {
 }
 
 /// Lists how two netlists differ in ports and devices; empty when they agree.
-pub fn differences(a: &Subcircuit, b: &Subcircuit) -> Vec<String> {
+pub fn differences(placed: &Subcircuit, expected: &Subcircuit) -> Vec<String> {
     let mut out = Vec::new();
-    if a.name != b.name {
-        out.push(format!("name {} against {}", a.name, b.name));
+    if placed.name != expected.name {
+        out.push(format!("name {} against {}", placed.name, expected.name));
     }
-    if a.ports != b.ports {
-        out.push(format!("ports differ: {} against {}", a.ports.join(" "), b.ports.join(" ")));
+    if placed.ports != expected.ports {
+        out.push(format!("ports differ: {} against {}", placed.ports.join(" "), expected.ports.join(" ")));
     }
-    for (d, &n) in &a.devices {
-        let m = b.devices.get(d).copied().unwrap_or(0);
-        if n > m {
-            out.push(format!("{}x only in the placement: {d}", n - m));
+    for (line, &count) in &placed.devices {
+        let other = expected.devices.get(line).copied().unwrap_or(0);
+        if count > other {
+            out.push(format!("{}x only in the placement: {line}", count - other));
         }
     }
-    for (d, &n) in &b.devices {
-        let m = a.devices.get(d).copied().unwrap_or(0);
-        if n > m {
-            out.push(format!("{}x only in the request: {d}", n - m));
+    for (line, &count) in &expected.devices {
+        let other = placed.devices.get(line).copied().unwrap_or(0);
+        if count > other {
+            out.push(format!("{}x only in the request: {line}", count - other));
         }
     }
     out
@@ -154,9 +149,9 @@ mod tests {
 
     #[test]
     fn finds_swapped_gate_nets() {
-        let a = parse(GOOD).unwrap();
-        let b = parse(&GOOD.replace("XU D G S", "XU D S G")).unwrap();
-        assert_eq!(differences(&a, &b).len(), 2);
-        assert!(differences(&a, &a).is_empty());
+        let good = parse(GOOD).unwrap();
+        let swapped = parse(&GOOD.replace("XU D G S", "XU D S G")).unwrap();
+        assert_eq!(differences(&good, &swapped).len(), 2);
+        assert!(differences(&good, &good).is_empty());
     }
 }

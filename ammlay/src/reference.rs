@@ -1,8 +1,7 @@
 //! Expected netlists from the request alone
 
-use crate::geometry::spice_um;
-use crate::netlist;
 use crate::tech::Device;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// What was asked for: never the placement.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -16,59 +15,225 @@ pub struct ArrayRequest {
     pub columns: usize,
 }
 
-/// Writes the netlist that the request implies: every unit on nets of its own, a shorted dummy at each row end.
-pub fn array_netlist(request: &ArrayRequest) -> String {
-    let bulk = match request.device {
-        Device::HvNmos => "VSS",
-        Device::HvPmos => "VDD",
-    };
-    let size = format!(
-        "{} w={} l={} ng={}",
-        request.device.model(),
-        spice_um(request.w),
-        spice_um(request.l),
-        request.fingers
-    );
-    let mut ports = Vec::new();
-    let mut lines = Vec::new();
-    for r in 0..request.rows {
-        lines.push(format!("XDL{r} {bulk} {bulk} {bulk} {bulk} {size}"));
-        for c in 0..request.columns {
-            lines.push(format!("XU{r}_{c} D_{r}_{c} G_{r}_{c} S_{r}_{c} {bulk} {size}"));
-            ports.extend([format!("D_{r}_{c}"), format!("G_{r}_{c}"), format!("S_{r}_{c}")]);
-        }
-        lines.push(format!("XDR{r} {bulk} {bulk} {bulk} {bulk} {size}"));
+/// Subcircuit name of the device in the kit's ngspice model library.
+pub fn kit_model(device: Device) -> &'static str {
+    match device {
+        Device::HvNmos => "sg13_hv_nmos",
+        Device::HvPmos => "sg13_hv_pmos",
     }
-    ports.push(bulk.to_string());
-    netlist::write_lines(&request.name, &ports, &lines, "from the request alone")
 }
 
-/// Compares the netlister's output with the request's netlist.
+fn bulk_net(device: Device) -> &'static str {
+    match device {
+        Device::HvNmos => "VSS",
+        Device::HvPmos => "VDD",
+    }
+}
+
+/// Writes nanometres as a SPICE length in micrometres, without trailing zeros (450 as 0.45u).
+pub fn spice_length(nm: i64) -> String {
+    let sign = if nm < 0 { "-" } else { "" };
+    let digits = format!("{:04}", nm.unsigned_abs());
+    let (whole, fraction) = digits.split_at(digits.len() - 3);
+    let fraction = fraction.trim_end_matches('0');
+    if fraction.is_empty() {
+        format!("{sign}{whole}u")
+    } else {
+        format!("{sign}{whole}.{fraction}u")
+    }
+}
+
+/// Writes the netlist that the request implies: every unit on nets of its own, a shorted dummy at each row end.
+pub fn array_netlist(request: &ArrayRequest) -> String {
+    let bulk = bulk_net(request.device);
+    let size = format!(
+        "{} w={} l={} ng={}",
+        kit_model(request.device),
+        spice_length(request.w),
+        spice_length(request.l),
+        request.fingers
+    );
+
+    // list the units row by row
+    let mut ports = Vec::new();
+    let mut devices = Vec::new();
+    for r in 0..request.rows {
+        devices.push(format!("XDL{r} {bulk} {bulk} {bulk} {bulk} {size}"));
+        for c in 0..request.columns {
+            devices.push(format!("XU{r}_{c} D_{r}_{c} G_{r}_{c} S_{r}_{c} {bulk} {size}"));
+            ports.extend([format!("D_{r}_{c}"), format!("G_{r}_{c}"), format!("S_{r}_{c}")]);
+        }
+        devices.push(format!("XDR{r} {bulk} {bulk} {bulk} {bulk} {size}"));
+    }
+    ports.push(bulk.to_string());
+
+    // wrap them in a subcircuit
+    let mut text = format!("* {}: written by ammlay from the request alone\n", request.name);
+    text += &format!(".subckt {} {}\n", request.name, ports.join(" "));
+    for device in devices {
+        text += &device;
+        text += "\n";
+    }
+    text += &format!(".ends {}\n", request.name);
+    text
+}
+
+/// One subcircuit as the comparison sees it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Reading {
+    pub name: String,
+    pub ports: Vec<String>,
+    /// device lines without their instance names, with how often each occurs
+    pub devices: BTreeMap<String, usize>,
+}
+
+fn is_length(text: &str) -> bool {
+    let Some(number) = text.strip_suffix('u') else { return false };
+    let (whole, fraction) = number.split_once('.').unwrap_or((number, ""));
+    let digits = |part: &str| part.chars().all(|c| c.is_ascii_digit());
+    !whole.is_empty() && digits(whole) && digits(fraction) && !fraction.ends_with('0') && (fraction.len() <= 3)
+}
+
+fn is_count(text: &str) -> bool {
+    !text.is_empty() && !text.starts_with('0') && text.chars().all(|c| c.is_ascii_digit())
+}
+
+/// Reads a netlist of one subcircuit of kit MOS devices, each as `X.. d g s b model w=..u l=..u ng=..`.
+pub fn read(text: &str) -> Result<Reading, String> {
+    let mut reading: Option<Reading> = None;
+    let mut instances = BTreeSet::new();
+    let mut ended = false;
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        let at = |problem: &str| format!("line {}: {problem}: '{raw}'", index + 1);
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        if ended {
+            return Err(at("text after .ends"));
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+
+        // open the subcircuit
+        let Some(current) = reading.as_mut() else {
+            if words[0] != ".subckt" || words.len() < 2 {
+                return Err(at("expected .subckt NAME PORTS"));
+            }
+            let ports = words[2..].iter().map(|port| port.to_string()).collect();
+            reading = Some(Reading { name: words[1].to_string(), ports, devices: BTreeMap::new() });
+            continue;
+        };
+
+        // close it under its own name
+        if words[0] == ".ends" {
+            if words.len() > 2 || words.get(1).is_some_and(|name| *name != current.name) {
+                return Err(at(&format!(".ends does not close {}", current.name)));
+            }
+            ended = true;
+            continue;
+        }
+
+        // read a device
+        if !words[0].starts_with('X') || words.len() != 9 {
+            return Err(at("expected a device X.. D G S B MODEL w=.. l=.. ng=.."));
+        }
+        if !instances.insert(words[0]) {
+            return Err(at(&format!("{} appears twice", words[0])));
+        }
+        for (word, key) in words[6..].iter().zip(["w", "l", "ng"]) {
+            let value = word
+                .strip_prefix(key)
+                .and_then(|rest| rest.strip_prefix('='))
+                .ok_or_else(|| at(&format!("expected {key}= in place of {word}")))?;
+            let good = if key == "ng" { is_count(value) } else { is_length(value) };
+            if !good {
+                return Err(at(&format!("{word} is not written as the netlister writes it")));
+            }
+        }
+        *current.devices.entry(words[1..].join(" ")).or_insert(0) += 1;
+    }
+    match (reading, ended) {
+        (Some(reading), true) => Ok(reading),
+        (Some(reading), false) => Err(format!("subcircuit {} has no .ends", reading.name)),
+        (None, _) => Err("no .subckt found".into()),
+    }
+}
+
+/// Compares the netlister's output with the request's netlist: exact on name and port order, devices in any order.
 pub fn compare(placed: &str, expected: &str) -> Result<(), Vec<String>> {
-    let a = netlist::parse(placed).map_err(|e| vec![format!("placement netlist: {e}")])?;
-    let b = netlist::parse(expected).map_err(|e| vec![format!("request netlist: {e}")])?;
-    let diff = netlist::differences(&a, &b);
-    if diff.is_empty() {
+    let placed = read(placed).map_err(|e| vec![format!("placement netlist: {e}")])?;
+    let expected = read(expected).map_err(|e| vec![format!("request netlist: {e}")])?;
+    let mut differences = Vec::new();
+    if placed.name != expected.name {
+        differences.push(format!("subcircuit {} against {}", placed.name, expected.name));
+    }
+    if placed.ports != expected.ports {
+        differences.push(format!("ports {} against {}", placed.ports.join(" "), expected.ports.join(" ")));
+    }
+
+    // count each device line on both sides
+    let lines: BTreeSet<&String> = placed.devices.keys().chain(expected.devices.keys()).collect();
+    for line in lines {
+        let in_placement = placed.devices.get(line).copied().unwrap_or(0);
+        let in_request = expected.devices.get(line).copied().unwrap_or(0);
+        if in_placement > in_request {
+            differences.push(format!("{}x only in the placement: {line}", in_placement - in_request));
+        } else if in_request > in_placement {
+            differences.push(format!("{}x only in the request: {line}", in_request - in_placement));
+        }
+    }
+    if differences.is_empty() {
         Ok(())
     } else {
-        Err(diff)
+        Err(differences)
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::placement::Role;
+    use crate::netlist;
+    use crate::placement::{Cell, Role};
     use crate::primitives::unit_mos::UnitMos;
     use crate::tiler::MosArray;
 
     fn request(device: Device, rows: usize, columns: usize) -> ArrayRequest {
-        ArrayRequest { name: "a".into(), device, w: 2000, l: 500, fingers: 2, rows, columns }
+        ArrayRequest { name: "probe".into(), device, w: 2000, l: 500, fingers: 2, rows, columns }
     }
 
-    fn placed(device: Device, rows: usize, columns: usize) -> crate::placement::Cell {
+    fn placed(device: Device, rows: usize, columns: usize) -> Cell {
         let unit = UnitMos::new(device, 2000, 500, 2).unwrap();
-        MosArray::new(unit, rows, columns).unwrap().build("a").unwrap()
+        MosArray::new(unit, rows, columns).unwrap().build("probe").unwrap()
+    }
+
+    const NMOS_1X1: &str = "* probe
+.subckt probe D_0_0 G_0_0 S_0_0 VSS
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
+XU0_0 D_0_0 G_0_0 S_0_0 VSS sg13_hv_nmos w=2u l=0.5u ng=2
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
+.ends probe
+";
+
+    #[test]
+    fn writes_lengths_in_micrometres() {
+        for (nm, text) in [(2000, "2u"), (450, "0.45u"), (455, "0.455u"), (300, "0.3u"), (12_005, "12.005u")] {
+            assert_eq!(spice_length(nm), text);
+        }
+        assert_eq!(spice_length(5), "0.005u");
+        assert_eq!(spice_length(10_000), "10u");
+        assert_eq!(spice_length(2_000_000), "2000u");
+    }
+
+    #[test]
+    fn writes_the_kit_model_names() {
+        assert_eq!(kit_model(Device::HvNmos), "sg13_hv_nmos");
+        assert_eq!(kit_model(Device::HvPmos), "sg13_hv_pmos");
+    }
+
+    #[test]
+    fn writes_a_hand_written_netlist() {
+        let written = array_netlist(&request(Device::HvNmos, 1, 1));
+        assert_eq!(written.lines().skip(1).collect::<Vec<_>>(), NMOS_1X1.lines().skip(1).collect::<Vec<_>>());
     }
 
     #[test]
@@ -78,10 +243,18 @@ mod tests {
                 for columns in 1..=4 {
                     let cell = placed(device, rows, columns);
                     let expected = array_netlist(&request(device, rows, columns));
-                    assert_eq!(compare(&netlist::write(&cell), &expected), Ok(()));
+                    assert_eq!(compare(&netlist::write(&cell), &expected), Ok(()), "{device:?} {rows}x{columns}");
                 }
             }
         }
+    }
+
+    #[test]
+    fn ignores_the_order_of_device_lines() {
+        let lines: Vec<&str> = NMOS_1X1.lines().collect();
+        let reordered = [lines[0], lines[1], lines[4], lines[2], lines[3], lines[5]].join("\n");
+        assert_eq!(compare(&reordered, NMOS_1X1), Ok(()));
+        assert_eq!(compare(NMOS_1X1, &reordered), Ok(()));
     }
 
     #[test]
@@ -92,32 +265,106 @@ mod tests {
             *net = "VSS".into();
         }
         cell.instances.iter_mut().find(|i| i.name == "U1_2").unwrap().role = Role::Dummy;
-        let err = compare(&netlist::write(&cell), &array_netlist(&request(Device::HvNmos, 2, 3))).unwrap_err();
-        assert_eq!(err.len(), 2, "{err:?}");
+        let error = compare(&netlist::write(&cell), &array_netlist(&request(Device::HvNmos, 2, 3))).unwrap_err();
+        assert_eq!(error.len(), 2, "{error:?}");
+        assert!(error[0].contains("D_1_2 G_1_2 S_1_2") || error[1].contains("D_1_2 G_1_2 S_1_2"), "{error:?}");
     }
 
     #[test]
     fn finds_exchanged_gate_nets() {
         let mut cell = placed(Device::HvPmos, 2, 2);
-        let (a, b) = (cell.devices.iter().position(|d| d.name == "U0_0").unwrap(), cell.devices.iter().position(|d| d.name == "U1_1").unwrap());
-        let gate = cell.devices[a].gate.clone();
-        cell.devices[a].gate = cell.devices[b].gate.clone();
-        cell.devices[b].gate = gate;
-        assert!(compare(&netlist::write(&cell), &array_netlist(&request(Device::HvPmos, 2, 2))).is_err());
+        let first = cell.devices.iter().position(|d| d.name == "U0_0").unwrap();
+        let last = cell.devices.iter().position(|d| d.name == "U1_1").unwrap();
+        let gate = cell.devices[first].gate.clone();
+        cell.devices[first].gate = cell.devices[last].gate.clone();
+        cell.devices[last].gate = gate;
+        let error = compare(&netlist::write(&cell), &array_netlist(&request(Device::HvPmos, 2, 2))).unwrap_err();
+        assert_eq!(error.len(), 4, "{error:?}");
     }
 
     #[test]
     fn finds_a_wrong_size() {
-        let cell = placed(Device::HvNmos, 1, 1);
-        let mut other = request(Device::HvNmos, 1, 1);
-        other.l = 505;
-        assert!(compare(&netlist::write(&cell), &array_netlist(&other)).is_err());
+        let text = netlist::write(&placed(Device::HvNmos, 1, 1));
+        for (field, value) in [("l", 505), ("w", 1995)] {
+            let mut other = request(Device::HvNmos, 1, 1);
+            match field {
+                "l" => other.l = value,
+                _ => other.w = value,
+            }
+            assert_eq!(compare(&text, &array_netlist(&other)).unwrap_err().len(), 4, "{field}");
+        }
+        let mut fewer = request(Device::HvNmos, 1, 1);
+        fewer.fingers = 1;
+        assert!(compare(&text, &array_netlist(&fewer)).is_err());
     }
 
     #[test]
-    fn fails_on_a_garbled_netlist() {
+    fn finds_a_misspelt_model_in_the_netlister() {
+        let text = netlist::write(&placed(Device::HvNmos, 1, 2));
+        let expected = array_netlist(&request(Device::HvNmos, 1, 2));
+        for wrong in ["sg13_hv_nmso", "sg13_lv_nmos", "SG13_HV_NMOS", "sg13_hv_pmos"] {
+            let error = compare(&text.replace("sg13_hv_nmos", wrong), &expected).unwrap_err();
+            assert_eq!(error.len(), 6, "{wrong}: {error:?}");
+        }
+    }
+
+    #[test]
+    fn finds_formatting_faults() {
+        let text = netlist::write(&placed(Device::HvNmos, 1, 1));
         let expected = array_netlist(&request(Device::HvNmos, 1, 1));
-        assert!(compare("garbage\n", &expected).is_err());
-        assert!(compare(&expected, "").is_err());
+        for (good, bad) in [("w=2u", "w=2"), ("w=2u", "w=2.0u"), ("w=2u", "w=2e-6"), ("l=0.5u", "l=0.50u"), ("ng=2", "ng=2.0")] {
+            assert!(compare(&text.replace(good, bad), &expected).is_err(), "{bad}");
+        }
+        let short = UnitMos::new(Device::HvNmos, 2000, 450, 2).unwrap();
+        let text = netlist::write(&MosArray::new(short, 1, 1).unwrap().build("probe").unwrap());
+        let expected = array_netlist(&ArrayRequest { l: 450, ..request(Device::HvNmos, 1, 1) });
+        assert_eq!(compare(&text, &expected), Ok(()));
+        assert!(compare(&text.replace("l=0.45u", "l=0.4u"), &expected).is_err());
+        assert!(compare(&text.replace("l=0.45u", "l=0.045u"), &expected).is_err());
+    }
+
+    #[test]
+    fn holds_the_name_and_port_order_exactly() {
+        let renamed = NMOS_1X1.replace("probe", "other");
+        assert_eq!(compare(&renamed, NMOS_1X1).unwrap_err().len(), 1);
+        let swapped = NMOS_1X1.replace(".subckt probe D_0_0 G_0_0", ".subckt probe G_0_0 D_0_0");
+        assert_eq!(compare(&swapped, NMOS_1X1).unwrap_err().len(), 1);
+        assert_eq!(compare(NMOS_1X1, &swapped).unwrap_err().len(), 1);
+        let short = NMOS_1X1.replace(" VSS\nXDL0", "\nXDL0");
+        assert!(compare(&short, NMOS_1X1).is_err());
+    }
+
+    #[test]
+    fn fails_on_garbled_or_missing_input() {
+        let expected = NMOS_1X1;
+        for garbled in [
+            "",
+            "* only a title\n",
+            "garbage\n",
+            ".subckt\n.ends\n",
+            ".subckt probe D_0_0 G_0_0 S_0_0 VSS\n",
+            "XU0_0 D_0_0 G_0_0 S_0_0 VSS sg13_hv_nmos w=2u l=0.5u ng=2\n",
+        ] {
+            assert!(compare(garbled, expected).is_err(), "{garbled:?}");
+            assert!(compare(expected, garbled).is_err(), "{garbled:?}");
+        }
+        for (from, to) in [
+            ("XU0_0 D_0_0", "XU0_0 D_0_0 extra"),
+            ("XU0_0 D_0_0", "RU0_0 D_0_0"),
+            ("XU0_0", "XDL0"),
+            ("ng=2\nXDR0", "ng=2\n+ m=1\nXDR0"),
+            ("w=2u l=0.5u ng=2\nXU0_0", "l=0.5u w=2u ng=2\nXU0_0"),
+            ("w=2u l=0.5u ng=2\nXU0_0", "w=2u l=0.5u nf=2\nXU0_0"),
+            (".ends probe", ".ends other"),
+            (".ends probe", ".ends probe\nXDR1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2"),
+            (".ends probe\n", ".ends probe\n.subckt again\n.ends again\n"),
+        ] {
+            let garbled = expected.replacen(from, to, 1);
+            assert_ne!(garbled, expected, "{from}");
+            assert!(read(&garbled).is_err(), "{to}");
+            assert!(compare(&garbled, expected).is_err(), "{to}");
+        }
+        assert!(read(expected).is_ok());
+        assert!(read(&expected.replace(".ends probe", ".ends")).is_ok());
     }
 }

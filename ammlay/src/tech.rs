@@ -33,15 +33,17 @@ pub enum Kind {
     Extension,
     Area,
     MaxDistance,
+    Maximum,
+    Count,
 }
 
-/// A rule of the SG13G2 layout rules document, by its name there.
+/// A rule of the SG13G2 layout rules document by its name there, or a bound of a request with its source.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rule {
     pub name: &'static str,
     pub section: &'static str,
     pub kind: Kind,
-    /// nm, or nm2 for an area
+    /// nm, nm2 for an area, or a plain number for a count
     pub value: i64,
     pub text: &'static str,
 }
@@ -86,7 +88,7 @@ rule!(CNT_F, "Cnt.f", "5.14 Cont", Space, 110, "Cont on Activ space to GatPoly")
 rule!(M1_A, "M1.a", "5.16 Metal1", Width, 160, "Metal1 width");
 rule!(M1_B, "M1.b", "5.16 Metal1", Space, 180, "Metal1 space");
 rule!(M1_C1, "M1.c1", "5.16 Metal1", Enclosure, 50, "Metal1 endcap enclosure of Cont");
-rule!(M1_D, "M1.d", "5.16 Metal1", Area, 90_000, "Metal1 area (nm2)");
+rule!(M1_D, "M1.d", "5.16 Metal1", Area, 90_000, "Metal1 area");
 rule!(M1_E, "M1.e", "5.16 Metal1", Space, 220, "Metal1 space beside a line wider than 0.3 um");
 rule!(LU_A, "LU.a", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from P+Activ in NWell to an NWell tie");
 rule!(LU_B, "LU.b", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from N+Activ in PWell to a substrate tie");
@@ -97,6 +99,54 @@ pub const RULES: &[Rule] = &[
     PSD_A, PSD_C, PSD_C1, PSD_D1, PSD_I1, PSD_J1, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, M1_A,
     M1_B, M1_C1, M1_D, M1_E, LU_A, LU_B, LU_D,
 ];
+
+// bound every request, so that no coordinate nears the 32-bit range of GDS
+rule!(MAX_L, "L.max", "KLayout PyCell technology parameters of the kit (nmosHV_maxL, pmosHV_maxL)", Maximum, 10_000, "longest gate");
+rule!(MAX_FINGERS, "NG.max", "KLayout PyCell technology parameters of the kit (nmosHV_maxNG, pmosHV_maxNG)", Count, 100, "most fingers of one device");
+rule!(MAX_FINGER_WIDTH, "Wfinger.max", "7.2.2 Additional Rules for Substrate and NWell Ties", Maximum, 20_000, "widest finger, the tie reach of LU.a and LU.b");
+rule!(MAX_WIDTH, "W.max", "ammlay", Maximum, 2_000_000, "widest device, NG.max fingers of Wfinger.max");
+rule!(MAX_ROWS, "rows.max", "ammlay", Count, 256, "rows of one array");
+rule!(MAX_COLUMNS, "columns.max", "ammlay", Count, 256, "columns of one array, for cells under 0.27 m wide");
+rule!(MAX_COORDINATE, "xy.max", "GDSII Stream Format Manual, XY record", Maximum, 1_000_000_000, "largest coordinate, half the 32-bit range");
+
+pub const LIMITS: &[Rule] = &[MAX_L, MAX_FINGERS, MAX_FINGER_WIDTH, MAX_WIDTH, MAX_ROWS, MAX_COLUMNS, MAX_COORDINATE];
+
+/// Writes an integer scaled down by 10^places as an exact decimal without trailing zeros.
+fn decimal(value: i64, places: u32) -> String {
+    let scale = 10_i64.pow(places);
+    let sign = if value < 0 { "-" } else { "" };
+    let whole = value.unsigned_abs() / scale as u64;
+    let fraction = value.unsigned_abs() % scale as u64;
+    if fraction == 0 {
+        return format!("{sign}{whole}");
+    }
+    let digits = format!("{fraction:0width$}", width = places as usize);
+    format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+}
+
+impl Rule {
+    /// The value in um, in um2 for an area, or as a plain number for a count.
+    pub fn number(&self) -> String {
+        match self.kind {
+            Kind::Area => decimal(self.value, 6),
+            Kind::Count => decimal(self.value, 0),
+            _ => decimal(self.value, 3),
+        }
+    }
+
+    pub fn unit(&self) -> &'static str {
+        match self.kind {
+            Kind::Area => "um2",
+            Kind::Count => "",
+            _ => "um",
+        }
+    }
+
+    /// The value with its unit, such as 0.09 um2.
+    pub fn quantity(&self) -> String {
+        format!("{} {}", self.number(), self.unit()).trim_end().to_string()
+    }
+}
 
 /// The kit's thick-oxide MOS devices.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -171,13 +221,38 @@ mod tests {
 
     #[test]
     fn rule_names_are_unique_and_on_grid() {
-        for (i, a) in RULES.iter().enumerate() {
-            for b in &RULES[i + 1..] {
-                assert_ne!(a.name, b.name);
+        let all: Vec<&Rule> = RULES.iter().chain(LIMITS).collect();
+        for (i, rule) in all.iter().enumerate() {
+            for other in &all[i + 1..] {
+                assert_ne!(rule.name, other.name);
             }
-            if a.kind != Kind::Area {
-                assert_eq!(a.value % crate::geometry::GRID, 0, "{}", a.name);
+            if rule.kind != Kind::Area && rule.kind != Kind::Count {
+                assert_eq!(rule.value % crate::geometry::GRID, 0, "{}", rule.name);
             }
         }
+    }
+
+    #[test]
+    fn states_quantities_with_their_units() {
+        assert_eq!(M1_D.quantity(), "0.09 um2");
+        assert_eq!(M1_A.quantity(), "0.16 um");
+        assert_eq!(LU_A.quantity(), "20 um");
+        assert_eq!(MAX_FINGERS.quantity(), "100");
+        assert_eq!(decimal(12_005, 3), "12.005");
+        assert_eq!(decimal(-450, 3), "-0.45");
+        assert_eq!(decimal(1_500_000, 6), "1.5");
+        assert_eq!(decimal(5, 6), "0.000005");
+    }
+
+    #[test]
+    fn keeps_the_largest_array_within_the_coordinate_bound() {
+        // add NG.max gates of L.max, 0.34 um of contacted diffusion at each end and 0.38 um between gates
+        let unit = 2 * 340 + MAX_FINGERS.value * MAX_L.value + (MAX_FINGERS.value - 1) * 380;
+
+        // add two dummies, 0.4 um gaps, 0.26 um spines and the NWell's 0.62 um
+        let slots = MAX_COLUMNS.value + 2;
+        let width = slots * (unit + 400) + 2 * (260 + 400 + 620);
+        assert!(width < MAX_COORDINATE.value / 3, "{width} nm");
+        assert!(MAX_COORDINATE.value < i32::MAX as i64 / 2 + 1);
     }
 }

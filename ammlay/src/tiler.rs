@@ -3,7 +3,7 @@
 use crate::geometry::{Nm, Point, Rect};
 use crate::placement::{Cell, Instance, Role};
 use crate::primitives::tie::{self, TIE_HEIGHT};
-use crate::primitives::unit_mos::{MosNets, UnitMos, GATE_BAR};
+use crate::primitives::unit_mos::{MosNets, SizeError, UnitMos, GATE_BAR};
 use crate::tech::*;
 use std::fmt;
 
@@ -18,6 +18,8 @@ pub struct MosArray {
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum ArrayError {
     Empty { rows: usize, columns: usize },
+    TooLarge { rows: usize, columns: usize },
+    Unit(SizeError),
     TieOutOfReach { needed: Nm, rule: Rule },
     Latchup(LatchupViolation),
 }
@@ -28,6 +30,14 @@ impl fmt::Display for ArrayError {
             ArrayError::Empty { rows, columns } => {
                 write!(f, "an array needs at least one row and one column, not {rows}x{columns}")
             }
+            ArrayError::TooLarge { rows, columns } => write!(
+                f,
+                "an array holds at most {} rows ({}) and {} columns ({}), not {rows}x{columns}",
+                MAX_ROWS.value,
+                MAX_ROWS.name,
+                MAX_COLUMNS.value,
+                MAX_COLUMNS.name
+            ),
             ArrayError::TieOutOfReach { needed, rule } => write!(
                 f,
                 "a row needs a tie within {} um, above the {} um of {}",
@@ -35,6 +45,7 @@ impl fmt::Display for ArrayError {
                 crate::geometry::um(rule.value),
                 rule.name
             ),
+            ArrayError::Unit(error) => write!(f, "{error}"),
             ArrayError::Latchup(v) => write!(f, "{v}"),
         }
     }
@@ -53,6 +64,10 @@ impl MosArray {
         if rows == 0 || columns == 0 {
             return Err(ArrayError::Empty { rows, columns });
         }
+        if rows > MAX_ROWS.value as usize || columns > MAX_COLUMNS.value as usize {
+            return Err(ArrayError::TooLarge { rows, columns });
+        }
+        unit.validate().map_err(ArrayError::Unit)?;
         Ok(MosArray { unit, rows, columns })
     }
 

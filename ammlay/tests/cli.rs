@@ -33,7 +33,19 @@ fn refuses(case: &str, args: &[&str], message: &str) {
     let (ok, stderr) = ammlay(&all);
     assert!(!ok, "{case}: ammlay succeeded");
     assert!(stderr.contains(message), "{case}: message was: {stderr}");
+    assert!(stderr.starts_with("ammlay: error: ") && stderr.lines().count() == 1, "{case}: {stderr}");
     assert_eq!(files_under(&out), 0, "{case}: files were written");
+}
+
+fn builds(case: &str, args: &[&str]) {
+    println!("case {case}");
+    let out = scratch(case);
+    let mut all = vec!["build"];
+    all.extend_from_slice(args);
+    all.extend_from_slice(&["--out", out.to_str().unwrap()]);
+    let (ok, stderr) = ammlay(&all);
+    assert!(ok, "{case}: {stderr}");
+    assert!(files_under(&out) > 0, "{case}: nothing written");
 }
 
 #[test]
@@ -93,4 +105,50 @@ fn refuses_garbled_arguments() {
     assert!(!ok && stderr.contains("--out"));
     let (ok, _) = ammlay(&["frobnicate"]);
     assert!(!ok);
+}
+
+#[test]
+fn refuses_sizes_past_their_bounds() {
+    refuses("far_too_long", &["nmos_1x1", "--l", "1100000"], "L.max");
+    refuses("too_long", &["pmos_1x1", "--l", "10.005"], "L.max");
+    refuses("too_many_fingers", &["nmos_1x1", "--w", "30.3", "--fingers", "101"], "NG.max");
+    refuses("fingers_past_u32", &["nmos_1x1", "--fingers", "4294967296"], "not a whole number");
+    refuses("too_wide_finger", &["nmos_1x1", "--w", "20.005", "--fingers", "1"], "Wfinger.max");
+    refuses("too_wide", &["nmos_1x1", "--w", "2000.5", "--fingers", "100"], "W.max");
+    refuses("far_too_wide", &["nmos_1x1", "--w", "999999999"], "W.max");
+    refuses("too_long_in_name", &["nmos_1x1_l10p005"], "L.max");
+}
+
+#[test]
+fn refuses_arrays_past_their_bounds() {
+    refuses("too_many_rows", &["nmos_257x1"], "rows.max");
+    refuses("too_many_columns", &["pmos_1x257"], "columns.max");
+    refuses("rows_past_u32", &["nmos_4294967296x1"], "too large");
+}
+
+#[test]
+fn builds_just_inside_the_bounds() {
+    builds("longest_gate", &["nmos_1x1", "--l", "10"]);
+    builds("most_fingers", &["pmos_1x1", "--w", "30", "--fingers", "100"]);
+    builds("most_rows", &["nmos_256x1_w0p3_nf1"]);
+    builds("most_columns", &["pmos_1x256_w0p3_nf1"]);
+}
+
+#[test]
+fn prints_rules_with_their_units() {
+    let output = Command::new(env!("CARGO_BIN_EXE_ammlay")).arg("rules").output().expect("ammlay runs");
+    assert!(output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    let line = |name: &str| {
+        let found = text.lines().find(|line| line.split_whitespace().next() == Some(name));
+        found.unwrap_or_else(|| panic!("no rule {name} in:\n{text}")).to_string()
+    };
+    for (name, quantity) in [("M1.d", "0.09 um2"), ("M1.a", "0.16 um"), ("Gat.a3", "0.45 um"), ("LU.a", "20 um"), ("L.max", "10 um")] {
+        println!("rule {name}");
+        let words: Vec<String> = line(name).split_whitespace().map(String::from).collect();
+        assert_eq!(words[1..3].join(" "), quantity, "{name}");
+    }
+    assert!(!line("M1.d").contains("nm2") && !line("M1.d").contains("90"));
+    let fingers: Vec<String> = line("NG.max").split_whitespace().map(String::from).collect();
+    assert_eq!((fingers[1].as_str(), fingers[2].as_str()), ("100", "most"));
 }

@@ -1,6 +1,6 @@
 //! Unit thick-oxide MOS cell
 
-use crate::geometry::{floor_grid, Nm, Rect, GRID};
+use crate::geometry::{floor_grid, um, Nm, Rect, GRID};
 use crate::placement::{Cell, DeviceInstance};
 use crate::tech::*;
 use std::fmt;
@@ -17,7 +17,9 @@ pub struct UnitMos {
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum SizeError {
     NoFingers,
+    TooMany { fingers: u32, rule: Rule },
     ShortGate { l: Nm, rule: Rule },
+    TooLong { what: &'static str, value: Nm, rule: Rule },
     NarrowFinger { finger: Nm, min: Nm },
     FingerOffGrid { w: Nm, fingers: u32 },
     OffGrid { what: &'static str, value: Nm },
@@ -27,23 +29,29 @@ impl fmt::Display for SizeError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             SizeError::NoFingers => write!(f, "a device needs at least one finger"),
+            SizeError::TooMany { fingers, rule } => {
+                write!(f, "{fingers} fingers are above the {} of {}", rule.value, rule.name)
+            }
             SizeError::ShortGate { l, rule } => write!(
                 f,
                 "L = {} um is below {} um, the shortest gate of this device ({})",
-                crate::geometry::um(*l),
-                crate::geometry::um(rule.value),
+                um(*l),
+                um(rule.value),
                 rule.name
             ),
+            SizeError::TooLong { what, value, rule } => {
+                write!(f, "{what} = {} um is above the {} um of {}", um(*value), um(rule.value), rule.name)
+            }
             SizeError::NarrowFinger { finger, min } => write!(
                 f,
                 "W per finger = {} um is below the kit's minimum of {} um",
-                crate::geometry::um(*finger),
-                crate::geometry::um(*min)
+                um(*finger),
+                um(*min)
             ),
             SizeError::FingerOffGrid { w, fingers } => write!(
                 f,
                 "W = {} um over {fingers} fingers is not a whole number of {GRID} nm grid steps per finger",
-                crate::geometry::um(*w)
+                um(*w)
             ),
             SizeError::OffGrid { what, value } => {
                 write!(f, "{what} = {value} nm is off the {GRID} nm grid")
@@ -81,9 +89,15 @@ impl UnitMos {
     }
 
     pub fn validate(&self) -> Result<(), SizeError> {
+        // count the fingers
         if self.fingers == 0 {
             return Err(SizeError::NoFingers);
         }
+        if self.fingers as i64 > MAX_FINGERS.value {
+            return Err(SizeError::TooMany { fingers: self.fingers, rule: MAX_FINGERS });
+        }
+
+        // bound W and L
         for (what, value) in [("W", self.w), ("L", self.l)] {
             if value % GRID != 0 {
                 return Err(SizeError::OffGrid { what, value });
@@ -93,12 +107,27 @@ impl UnitMos {
         if self.l < rule.value {
             return Err(SizeError::ShortGate { l: self.l, rule });
         }
+        if self.l > MAX_L.value {
+            return Err(SizeError::TooLong { what: "L", value: self.l, rule: MAX_L });
+        }
+        if self.w > MAX_WIDTH.value {
+            return Err(SizeError::TooLong { what: "W", value: self.w, rule: MAX_WIDTH });
+        }
+
+        // bound each finger
         if self.w % (self.fingers as Nm * GRID) != 0 {
             return Err(SizeError::FingerOffGrid { w: self.w, fingers: self.fingers });
         }
         let min = self.device.min_finger_width();
         if self.finger_width() < min {
             return Err(SizeError::NarrowFinger { finger: self.finger_width(), min });
+        }
+        if self.finger_width() > MAX_FINGER_WIDTH.value {
+            return Err(SizeError::TooLong {
+                what: "W per finger",
+                value: self.finger_width(),
+                rule: MAX_FINGER_WIDTH,
+            });
         }
         Ok(())
     }
@@ -149,14 +178,14 @@ impl UnitMos {
     /// Draws the unit with its diffusion's lower-left corner at the origin.
     pub fn draw(&self, name: &str, nets: &MosNets) -> Cell {
         let mut cell = Cell::new(name);
-        let wf = self.finger_width();
+        let finger = self.finger_width();
         let half = CNT_A.value / 2;
 
         // diffusion and gates
         cell.rect(ACTIV, self.diffusion());
         for i in 0..self.fingers {
             let x0 = self.gate_x(i);
-            cell.rect(GATPOLY, Rect::new(x0, GATE_BAR.0, x0 + self.l, wf + GAT_C.value));
+            cell.rect(GATPOLY, Rect::new(x0, GATE_BAR.0, x0 + self.l, finger + GAT_C.value));
         }
         let first = self.gate_x(0);
         let last = self.gate_x(self.fingers - 1) + self.l;
@@ -171,7 +200,7 @@ impl UnitMos {
         }
 
         // contact sources and drains
-        let rows = Self::contact_rows(wf, CNT_C.value);
+        let rows = Self::contact_rows(finger, CNT_C.value);
         let bottom = rows[0] - M1_C1.value;
         let top = rows[rows.len() - 1] + CNT_A.value + M1_C1.value;
         for j in 0..=self.fingers {
@@ -182,7 +211,7 @@ impl UnitMos {
             let metal = if j % 2 == 0 {
                 Rect::new(cx - half, SOURCE_STRAP.1, cx + half, top)
             } else {
-                Rect::new(cx - half, bottom, cx + half, wf + DRAIN_STRAP.0)
+                Rect::new(cx - half, bottom, cx + half, finger + DRAIN_STRAP.0)
             };
             cell.rect(METAL1, metal);
         }
@@ -208,10 +237,10 @@ impl UnitMos {
 
     /// Strap rectangles of drain, source and gate, relative to the diffusion origin.
     pub fn straps(&self) -> [Rect; 3] {
-        let wf = self.finger_width();
+        let finger = self.finger_width();
         let length = self.diffusion_length();
         [
-            Rect::new(0, wf + DRAIN_STRAP.0, length, wf + DRAIN_STRAP.1),
+            Rect::new(0, finger + DRAIN_STRAP.0, length, finger + DRAIN_STRAP.1),
             Rect::new(0, SOURCE_STRAP.0, length, SOURCE_STRAP.1),
             Rect::new(0, GATE_STRAP.0, length, GATE_STRAP.1),
         ]
@@ -237,6 +266,29 @@ mod tests {
         assert!(UnitMos::new(Device::HvNmos, 600, 500, 2).is_ok());
         assert!(matches!(UnitMos::new(Device::HvNmos, 2000, 500, 0), Err(SizeError::NoFingers)));
         assert!(matches!(UnitMos::new(Device::HvNmos, 2003, 500, 1), Err(SizeError::OffGrid { .. })));
+    }
+
+    #[test]
+    fn refuses_sizes_above_the_bounds() {
+        let too_long = |result: Result<UnitMos, SizeError>, what: &str| match result {
+            Err(SizeError::TooLong { what: found, .. }) => found == what,
+            _ => false,
+        };
+        for device in [Device::HvNmos, Device::HvPmos] {
+            println!("bounds of {device:?}");
+            assert!(UnitMos::new(device, 2000, 10_000, 2).is_ok());
+            assert!(too_long(UnitMos::new(device, 2000, 10_005, 2), "L"));
+            assert!(too_long(UnitMos::new(device, 2000, 1_100_000_000, 2), "L"));
+            assert!(UnitMos::new(device, 30_000, 500, 100).is_ok());
+            assert!(matches!(UnitMos::new(device, 30_300, 500, 101), Err(SizeError::TooMany { fingers: 101, .. })));
+            assert!(matches!(UnitMos::new(device, 30_000, 500, u32::MAX), Err(SizeError::TooMany { .. })));
+            assert!(UnitMos::new(device, 20_000, 500, 1).is_ok());
+            assert!(too_long(UnitMos::new(device, 20_005, 500, 1), "W per finger"));
+            assert!(too_long(UnitMos::new(device, 40_010, 500, 2), "W per finger"));
+            assert!(UnitMos::new(device, 2_000_000, 500, 100).is_ok());
+            assert!(too_long(UnitMos::new(device, 2_000_500, 500, 100), "W"));
+            assert!(too_long(UnitMos::new(device, i64::MAX - 7, 500, 1), "W"));
+        }
     }
 
     #[test]

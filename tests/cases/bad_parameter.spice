@@ -1,0 +1,6 @@
+* bad_parameter: nmos_1x1 with nf for ng on its last dummy, which the kit check must refuse
+.subckt bad_parameter D_0_0 G_0_0 S_0_0 VSS
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
+XU0_0 D_0_0 G_0_0 S_0_0 VSS sg13_hv_nmos w=2u l=0.5u ng=2
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u nf=2
+.ends bad_parameter

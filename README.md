@@ -25,13 +25,16 @@ A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `
 
 | Input | Refused when |
 |---|---|
-| L | below 0.45 um for nmos (Gat.a3) or 0.40 um for pmos (Gat.a4), or off the 5 nm grid |
-| W | below 0.30 um per finger (the kit's minimum), or off the grid per finger |
-| rows, columns | zero, or not a number |
+| L | below 0.45 um for nmos (Gat.a3) or 0.40 um for pmos (Gat.a4), above 10 um (L.max), or off the 5 nm grid |
+| W | below 0.30 um per finger (the kit's minimum), above 20 um per finger (Wfinger.max) or 2000 um in all (W.max), or off the grid per finger |
+| fingers | zero, or above 100 (NG.max) |
+| rows, columns | zero, above 256 (rows.max, columns.max), or not a number |
 | device | not nmos or pmos |
 | kit | anything but ihp-sg13g2 |
 
-`ammlay rules` prints every layout rule that the generators use, by its name in the SG13G2 layout rules document.
+These bounds keep every coordinate of a cell within 1 m of its origin (xy.max), well inside the 32-bit coordinates of GDS. The build checks every coordinate against xy.max as well, before it writes anything.
+
+`ammlay rules` prints every layout rule that the generators use, by its name in the SG13G2 layout rules document, and the bounds above with their sources. Lengths are given in um and areas in um2.
 
 ## Tiled arrays
 
@@ -43,7 +46,9 @@ An array holds its unit devices in rows, and each row ends in a dummy device at 
 | ties | a strip below the array, and one more strip before each row that would lie farther than 20 um from the last |
 | latch-up check | every diffusion lies within 20 um of one tie of its own well (LU.a, LU.b), measured on the placement at the diffusion's farthest corner |
 
-The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. signoff's LVS then compares the layout with the netlister's output.
+The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. This request-side netlist has its own model names, number format and reader, and the comparison is exact on the subcircuit name and port order but takes the device lines in any order. signoff's LVS then compares the layout with the netlister's output.
+
+The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p45_nf1) hold both netlists to a fixed text. `cargo test` also checks each of their model and parameter names against the kit's HV MOS model library under `PDK_ROOT` (`/opt/pdk` when it is unset), and fails when that library is missing.
 
 ## Sign-off configurations
 
@@ -61,6 +66,7 @@ Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V
 |---|---|
 | `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `netlist`, `reference` (netlists from the request), `gds`, `lef`, `cells` and the `ammlay` command |
 | `lef/` | the committed LEF abstracts of the tiles, written by ammlay |
+| `tests/cases/` | golden netlists and deliberately bad cases for the Rust tests |
 | `signoff/` | the sign-off configurations (`tiles.toml`, `allpass.toml`), the locked specification `allpass.limits.toml` and the pending list |
 | `benches/` | ngspice testbenches and the scripts that write them |
 | `bench/` | the generator benchmark |
