@@ -313,6 +313,8 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
         let text = netlist::write(&placed(Device::HvNmos, 1, 1));
         let expected = array_netlist(&request(Device::HvNmos, 1, 1));
         for (good, bad) in [("w=2u", "w=2"), ("w=2u", "w=2.0u"), ("w=2u", "w=2e-6"), ("l=0.5u", "l=0.50u"), ("ng=2", "ng=2.0")] {
+            let error = read(&text.replace(good, bad)).unwrap_err();
+            assert!(error.contains("not written as the netlister writes it"), "{bad}: {error}");
             assert!(compare(&text.replace(good, bad), &expected).is_err(), "{bad}");
         }
         let short = UnitMos::new(Device::HvNmos, 2000, 450, 2).unwrap();
@@ -345,9 +347,12 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
             ".subckt probe D_0_0 G_0_0 S_0_0 VSS\n",
             "XU0_0 D_0_0 G_0_0 S_0_0 VSS sg13_hv_nmos w=2u l=0.5u ng=2\n",
         ] {
+            assert!(read(garbled).is_err(), "{garbled:?}");
             assert!(compare(garbled, expected).is_err(), "{garbled:?}");
             assert!(compare(expected, garbled).is_err(), "{garbled:?}");
         }
+        let unterminated = expected.replace(".ends probe\n", "");
+        assert_eq!(read(&unterminated).unwrap_err(), "subcircuit probe has no .ends");
         for (from, to) in [
             ("XU0_0 D_0_0", "XU0_0 D_0_0 extra"),
             ("XU0_0 D_0_0", "RU0_0 D_0_0"),
