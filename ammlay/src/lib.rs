@@ -3,6 +3,7 @@
 pub mod cells;
 pub mod gds;
 pub mod geometry;
+pub mod latchup;
 pub mod lef;
 pub mod netlist;
 pub mod placement;

@@ -1,6 +1,7 @@
 //! Arrays of unit cells with edge dummies and ties
 
 use crate::geometry::{Nm, Point, Rect};
+use crate::latchup::{self, LatchupError};
 use crate::placement::{Cell, Instance, Role};
 use crate::primitives::tie::{self, TIE_HEIGHT};
 use crate::primitives::unit_mos::{MosNets, UnitMos, GATE_BAR};
@@ -19,7 +20,7 @@ pub struct MosArray {
 pub enum ArrayError {
     Empty { rows: usize, columns: usize },
     TieOutOfReach { needed: Nm, rule: Rule },
-    Latchup(LatchupViolation),
+    Latchup(LatchupError),
 }
 
 impl fmt::Display for ArrayError {
@@ -199,153 +200,14 @@ impl MosArray {
         }
         cell.ports.push(bulk.to_string());
 
-        latchup_check(&cell, rule, in_nwell).map_err(ArrayError::Latchup)?;
+        latchup::check(&cell.shapes, unit.device).map_err(ArrayError::Latchup)?;
         Ok(cell)
     }
-}
-
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct LatchupViolation {
-    pub rule: &'static str,
-    pub instance: String,
-    /// nm, rounded up
-    pub distance: Nm,
-    pub limit: Nm,
-}
-
-impl fmt::Display for LatchupViolation {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        if self.distance == Nm::MAX {
-            write!(f, "{}: {} has no tie at all", self.rule, self.instance)
-        } else {
-            write!(
-                f,
-                "{}: diffusion of {} lies up to {} um from its nearest tie, above {} um",
-                self.rule,
-                self.instance,
-                crate::geometry::um(self.distance),
-                crate::geometry::um(self.limit)
-            )
-        }
-    }
-}
-
-/// Farthest distance from any point of a diffusion to one tie: the worst corner.
-///
-/// Taking one tie for the whole diffusion can only overstate the distance, never understate it.
-pub fn tie_distance(diffusion: &Rect, ties: &[Rect]) -> f64 {
-    ties.iter()
-        .map(|t| diffusion.corners().iter().map(|&p| t.distance_to(p)).fold(0.0, f64::max))
-        .fold(f64::INFINITY, f64::min)
-}
-
-/// Largest tie distance over the array's diffusions, by instance.
-pub fn latchup_distances(cell: &Cell, in_nwell: bool) -> Vec<(String, f64)> {
-    let ties: Vec<Rect> = cell.ties.iter().filter(|t| t.in_nwell == in_nwell).map(|t| t.diffusion).collect();
-    cell.instances.iter().map(|i| (i.name.clone(), tie_distance(&i.diffusion, &ties))).collect()
-}
-
-/// Fails when any diffusion lies farther than the rule from a tie of its own well.
-pub fn latchup_check(cell: &Cell, rule: Rule, in_nwell: bool) -> Result<Nm, LatchupViolation> {
-    let mut worst: Nm = 0;
-    for (instance, distance) in latchup_distances(cell, in_nwell) {
-        let nm = if distance.is_finite() { distance.ceil() as Nm } else { Nm::MAX };
-        if nm > rule.value {
-            return Err(LatchupViolation { rule: rule.name, instance, distance: nm, limit: rule.value });
-        }
-        worst = worst.max(nm);
-    }
-    Ok(worst)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::placement::Tie;
-
-    fn cell_with(diffusion: Rect, ties: &[Rect]) -> Cell {
-        let mut cell = Cell::new("probe");
-        cell.instances.push(Instance {
-            name: "U".into(),
-            role: Role::Unit,
-            row: 0,
-            column: 0,
-            origin: Point::new(diffusion.x0, diffusion.y0),
-            diffusion,
-        });
-        for t in ties {
-            cell.ties.push(Tie { net: "VSS".into(), diffusion: *t, in_nwell: false });
-        }
-        cell
-    }
-
-    #[test]
-    fn passes_at_exactly_twenty_um() {
-        let tie = Rect::new(0, 0, 1000, 300);
-        let cell = cell_with(Rect::new(0, 10_300, 1000, 20_300), &[tie]);
-        assert_eq!(latchup_check(&cell, LU_B, false), Ok(20_000));
-    }
-
-    #[test]
-    fn fails_at_twenty_point_zero_five_um() {
-        let tie = Rect::new(0, 0, 1000, 300);
-        let cell = cell_with(Rect::new(0, 10_300, 1000, 20_350), &[tie]);
-        let err = latchup_check(&cell, LU_B, false).unwrap_err();
-        assert_eq!(err.distance, 20_050);
-        assert_eq!(err.rule, "LU.b");
-    }
-
-    #[test]
-    fn measures_the_far_corner_diagonally() {
-        // tie below and left: far corner at (12000, 16300) from the tie corner (0, 300)
-        let tie = Rect::new(-1000, 0, 0, 300);
-        let cell = cell_with(Rect::new(0, 300, 12_000, 16_300), &[tie]);
-        assert_eq!(latchup_check(&cell, LU_B, false), Ok(20_000));
-        let cell = cell_with(Rect::new(0, 300, 12_000, 16_340), &[tie]);
-        assert!(latchup_check(&cell, LU_B, false).is_err());
-    }
-
-    #[test]
-    fn takes_the_nearest_tie_in_either_order() {
-        let near = Rect::new(0, 0, 1000, 300);
-        let far = Rect::new(0, -30_000, 1000, -29_700);
-        let diffusion = Rect::new(0, 1000, 1000, 2000);
-        for ties in [[near, far], [far, near]] {
-            let cell = cell_with(diffusion, &ties);
-            assert_eq!(latchup_check(&cell, LU_B, false), Ok(1_700));
-        }
-    }
-
-    #[test]
-    fn reports_the_worst_diffusion_in_either_order() {
-        let tie = Rect::new(0, 0, 1000, 300);
-        let near = Rect::new(0, 1000, 1000, 2000);
-        let far = Rect::new(0, 1000, 1000, 25_000);
-        for order in [[near, far], [far, near]] {
-            let mut cell = cell_with(order[0], &[tie]);
-            cell.instances.push(Instance { name: "V".into(), diffusion: order[1], ..cell.instances[0].clone() });
-            let err = latchup_check(&cell, LU_B, false).unwrap_err();
-            assert_eq!(err.distance, 24_700);
-        }
-    }
-
-    #[test]
-    fn fails_without_a_tie_of_its_own_well() {
-        let mut cell = cell_with(Rect::new(0, 1000, 1000, 2000), &[]);
-        cell.ties.push(Tie { net: "VDD".into(), diffusion: Rect::new(0, 0, 1000, 300), in_nwell: true });
-        assert!(latchup_check(&cell, LU_B, false).is_err());
-    }
-
-    #[test]
-    fn agrees_with_a_hand_calculation_of_the_tie_distance() {
-        // strip top to the first diffusion top: tie gap 0.30 + gate bar 0.88 + finger 1.00 = 2.18 um;
-        // each further row adds finger 1.00 + frame 1.28 + row gap 0.30 = 2.58 um
-        let unit = UnitMos::new(Device::HvNmos, 2000, 500, 2).unwrap();
-        for (rows, expected) in [(1, 2_180), (4, 2_180 + 3 * 2_580)] {
-            let cell = MosArray::new(unit, rows, 4).unwrap().build("n").unwrap();
-            assert_eq!(latchup_check(&cell, LU_B, false), Ok(expected));
-        }
-    }
 
     #[test]
     fn inserts_ties_in_tall_arrays() {

@@ -41,7 +41,7 @@ An array holds its unit devices in rows, and each row ends in a dummy device at 
 |---|---|
 | strap order of a unit, top to bottom | drain, diffusion, source, gate bar and gate contacts |
 | ties | a strip below the array, and one more strip before each row that would lie farther than 20 um from the last |
-| latch-up check | every diffusion lies within 20 um of one tie of its own well (LU.a, LU.b), measured on the placement at the diffusion's farthest corner |
+| latch-up check | every diffusion lies within 20 um of one tie of its own well (LU.a, LU.b), measured on the drawn Activ, pSD, NWell and Cont shapes at the diffusion's farthest corner |
 
 The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. signoff's LVS then compares the layout with the netlister's output.
 
