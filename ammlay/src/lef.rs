@@ -6,6 +6,7 @@ use lef21::{
     LefDbuPerMicron, LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefUnits,
 };
+use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
 fn um(nm: Nm) -> LefDecimal {
@@ -28,14 +29,18 @@ pub fn library(cell: &Cell) -> LefLibrary {
     lef_macro.origin = Some(LefPoint::new(um(-frame.x0), um(-frame.y0)));
     lef_macro.size = Some((um(frame.width()), um(frame.height())));
 
-    for port in &cell.ports {
-        let mut by_layer: Vec<(&str, Vec<LefGeometry>)> = Vec::new();
-        for pin in cell.pins.iter().filter(|p| &p.net == port) {
-            match by_layer.iter_mut().find(|(name, _)| *name == pin.layer.name) {
-                Some((_, shapes)) => shapes.push(rect(&pin.rect)),
-                None => by_layer.push((pin.layer.name, vec![rect(&pin.rect)])),
-            }
+    // group pin shapes by net, then by layer in drawing order
+    let mut by_net: HashMap<&str, Vec<(&str, Vec<LefGeometry>)>> = HashMap::new();
+    for pin in &cell.pins {
+        let by_layer = by_net.entry(pin.net.as_str()).or_default();
+        match by_layer.iter_mut().find(|(name, _)| *name == pin.layer.name) {
+            Some((_, shapes)) => shapes.push(rect(&pin.rect)),
+            None => by_layer.push((pin.layer.name, vec![rect(&pin.rect)])),
         }
+    }
+
+    for port in &cell.ports {
+        let by_layer = by_net.get(port.as_str()).cloned().unwrap_or_default();
         let use_ = match port.as_str() {
             "VSS" => LefPinUse::Ground,
             "VDD" => LefPinUse::Power,
@@ -53,11 +58,13 @@ pub fn library(cell: &Cell) -> LefLibrary {
         });
     }
 
+    // cover the rest of the metal
+    let pin_shapes: HashSet<_> = cell.pins.iter().map(|p| (p.layer, p.rect)).collect();
     let obstruction: Vec<LefGeometry> = cell
         .shapes
         .iter()
         .filter(|s| s.layer == crate::tech::METAL1)
-        .filter(|s| !cell.pins.iter().any(|p| p.layer == s.layer && p.rect == s.rect))
+        .filter(|s| !pin_shapes.contains(&(s.layer, s.rect)))
         .map(|s| rect(&s.rect))
         .collect();
     if !obstruction.is_empty() {

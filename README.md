@@ -35,7 +35,7 @@ A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `
 
 ## Tiled arrays
 
-An array holds its unit devices in rows, and each row ends in a dummy device at both sides. A dummy has its drain, gate and source on the bulk net, and Metal1 spines at both sides of the array join every dummy to the tie strips. Each unit has its own drain, gate and source nets, labelled `D_r_c`, `G_r_c` and `S_r_c` on Metal1. The bulk net is `VSS` for nmos (a p+ substrate tie) and `VDD` for pmos (an n+ tie in the array's NWell).
+An array holds its unit devices in rows, and each row ends in a dummy device at both sides. A dummy has its drain, gate and source on the bulk net, and Metal1 spines at both sides of the array join every dummy to the tie strips. Each unit has its own drain, gate and source nets, labelled `D_r_c`, `G_r_c` and `S_r_c` on Metal1. The bulk net is `VSS` for nmos (a p+ substrate tie) and `VDD` for pmos (an n+ tie in the array's NWell). Every Metal1 shape that the LEF abstract lists as a pin carries a label of its net in the GDS, and the spines carry the bulk label.
 
 | Figure | Value |
 |---|---|
