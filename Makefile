@@ -36,13 +36,13 @@ lef: build
 
 test: .venv/setup.done
 	cargo test --release --locked
-	$(PYTHON) -m pytest -q bench benches
+	$(PYTHON) -m pytest -q ammlay/benches benches
 
 signoff: build
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 bench-gen: $(AMMLAY)
-	$(PYTHON) bench/bench_gen.py --ammlay $(AMMLAY) --report doc/bench-gen.md
+	$(PYTHON) ammlay/benches/bench_gen.py --ammlay $(AMMLAY) --report doc/bench-gen.md
 
 clean:
 	rm -rf build target .venv
