@@ -115,13 +115,13 @@ These findings came from a read of the first landed code with faults planted in 
      - Test or run
    * - The generator's output was checked against itself, so a tile with a wrong ratio passed LVS.
      - A netlist from the request alone that shares no code with the netlister (its own model names, number format, writer and reader).
-     - The ``reference`` unit tests (``finds_a_misspelt_model_in_the_netlister``, ``finds_formatting_faults``, ``holds_the_name_and_port_order_exactly`` and the second-review case 5 tests), and ``tests/golden.rs`` (``goldens_match_both_netlists``, ``goldens_use_the_kit_models_and_parameters``), which reads each golden line against the kit's HV MOS model library.
+     - The ``reference`` unit tests (``finds_a_misspelt_model_in_the_netlister``, ``finds_formatting_faults``, ``holds_the_name_and_port_order_exactly`` and the second-review case 5 tests), and ``ammlay/tests/golden.rs`` (``goldens_match_both_netlists``, ``goldens_use_the_kit_models_and_parameters``), which reads each golden line against the kit's HV MOS model library.
    * - The unit tests were blind to layout faults: a renamed model, a label on the wrong strap, a missing finger and a tie strip without implant all passed ``cargo test``.
      - GDS and LEF read-back tests, and the latch-up measurement on the drawn shapes.
-     - ``tests/readback.rs``: ``draws_every_gate_finger``, ``puts_every_label_on_its_own_terminal``, ``gives_every_tie_its_implant_and_contacts``, ``covers_every_device_with_oxide_and_well``, ``abstracts_agree_with_the_layout`` and ``lef_check_sees_each_kind_of_fault``. The ``latchup`` unit tests hold LU.a and LU.b 5 nm either side of 20 um. A renamed model is caught by the golden tests.
+     - ``ammlay/tests/readback.rs``: ``draws_every_gate_finger``, ``puts_every_label_on_its_own_terminal``, ``gives_every_tie_its_implant_and_contacts``, ``covers_every_device_with_oxide_and_well``, ``abstracts_agree_with_the_layout`` and ``lef_check_sees_each_kind_of_fault``. The ``latchup`` unit tests hold LU.a and LU.b 5 nm either side of 20 um. A renamed model is caught by the golden tests.
    * - An unbounded gate length (``--l 1100000``) wrote a 2.5 GB GDS with wrapped coordinates.
      - Bounds on L, W, fingers, rows and columns from the kit's device limits, and every coordinate held within xy.max before anything is written.
-     - ``tests/cli.rs`` (``refuses_sizes_past_their_bounds``, ``refuses_arrays_past_their_bounds``, ``builds_just_inside_the_bounds``) and ``tests/bounds.rs``.
+     - ``ammlay/tests/cli.rs`` (``refuses_sizes_past_their_bounds``, ``refuses_arrays_past_their_bounds``, ``builds_just_inside_the_bounds``) and ``ammlay/tests/bounds.rs``.
    * - The kit's KLayout LVS deck reads X lines for kit devices as empty subcircuits, and purges shorted dummies only on the layout side.
      - A CDL view with M lines and without shorted dummies, in the views step.
      - Not built yet. It stands under ``ammlay:review:findings``.

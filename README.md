@@ -64,11 +64,12 @@ Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V
 
 | Path | Contents |
 |---|---|
-| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `netlist`, `reference` (netlists from the request), `gds`, `lef`, `cells` and the `ammlay` command |
+| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `latchup` (latch-up distances from the drawn shapes), `netlist`, `reference` (netlists from the request), `gds`, `lef`, `cells` and the `ammlay` command |
 | `ammlay/benches/` | the generator benchmark against the kit's KLayout PCells |
 | `lef/` | the committed LEF abstracts of the tiles, written by ammlay |
 | `tests/cases/` | golden netlists and deliberately bad cases for the Rust tests |
-| `signoff/` | the sign-off configurations (`tiles.toml`, `allpass.toml`), the locked specification `allpass.limits.toml` and the pending list |
+| `ammlay/tests/` | the command-line, bounds, golden-netlist and GDS and LEF read-back tests |
+| `signoff/` | the sign-off configurations (`tiles.toml`, `sizes.toml`, `allpass.toml`), the locked specification `allpass.limits.toml` and the pending list |
 | `benches/` | ngspice testbenches and the scripts that write them |
 | `studies/` | design studies outside sign-off |
 | `doc/` | reports and the design review table |
