@@ -9,7 +9,7 @@ PYTHON := .venv/bin/python
 CONFIGS := tiles sizes allpass
 SOURCES := $(shell find ammlay -name '*.rs') ammlay/Cargo.toml Cargo.toml Cargo.lock
 
-.PHONY: all setup configs build lef test signoff bench-gen clean
+.PHONY: all setup configs build lef test signoff bench-gen sizing sizing-check clean
 
 all: signoff
 
@@ -36,10 +36,18 @@ lef: build
 
 test: .venv/setup.done
 	cargo test --release --locked
-	$(PYTHON) -m pytest -q ammlay/benches benches
+	$(PYTHON) -m pytest -q ammlay/benches benches sizing
 
 signoff: build
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+# size the tuning network and write its generated files
+sizing: .venv/setup.done
+	$(PYTHON) -m sizing write
+
+# size again in a temporary folder and compare
+sizing-check: .venv/setup.done
+	$(PYTHON) -m sizing check
 
 bench-gen: $(AMMLAY)
 	$(PYTHON) ammlay/benches/bench_gen.py --ammlay $(AMMLAY) --report doc/bench-gen.md

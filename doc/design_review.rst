@@ -19,7 +19,7 @@ First review
      - One absolute VC_MIN cannot cover every corner, because AGND = VDD/2 moves the source of R_M by 330 mV between supplies.
      - serious
      - VC is referred to AGND (VC_MIN = AGND + 1.10 V, VC_MAX = VDD), both in the sizes file.
-     - Not written yet. The ac bench at all five corners and a sizing test that reads VC_MIN from the sizes file. Second-review case 4 shows that AGND + 1.10 V is too high for a fast die at 2.97 V.
+     - The sizing package sets VC_MIN = AGND + 1.06 V over the five corners and the fast crossings at 2.97 V, and writes it to the sizes file. ``sizing/tests/test_design.py`` (``test_vc_min_hand_calculation_and_binding_corner_in_either_order``, ``test_a_target_just_past_3p8_mhz_moves_vc_min``) and ``make sizing-check`` in CI cover it. The ac bench at all five corners is not built yet.
    * - 2
      - The diamond W buffer's substrate-bulk NMOS followers give gamma of about 0.85, so B2_min fails above f0.
      - serious
@@ -39,12 +39,12 @@ First review
      - The offset budget was taken at 6.4 kohm, while R_M reaches 22 kohm at VC_MIN at ss cold.
      - serious
      - The offset bench runs at VC_MIN, with 90 um2 copies at 30 uA.
-     - Not written yet. The offset bench at VC_MIN, ``make mc300`` and the crossings study.
+     - Partly. The sizing package computes the error current that half of B6 allows through the largest R_M/2 at VC_MIN (``sizing/tests/test_design.py``, ``test_targets_hand_calculation_in_either_order``). The offset bench at VC_MIN, ``make mc300`` and the crossings study are not built yet.
    * - 6
      - A measure of f0 at a -90 degree phase of OUT/IN does not exist, because the phase runs from +180 to 0 degrees.
      - serious
      - f0 is taken where the phase of OUT/IN falls through +90 degrees, and a sweep without that crossing is a failed measurement.
-     - Not written yet. Tests of the f0 measurement on ideal decks of both signs and on a sweep without a crossing.
+     - ``sizing/tests/test_f0.py``: ``test_ideal_decks_in_ngspice`` (both signs), ``test_sweep_stopping_below_f0_raises``, ``test_rising_phase_is_not_f0`` and ``test_agreement_limits``. The section's benches must use the same function when they are built.
    * - 7
      - 1/gds cannot be read from the extracted netlist, and C from w and l ignores the corner's cap_carea.
      - serious
@@ -94,7 +94,7 @@ The second review read the plan and the specification without simulating. The sh
      - A fast die at 2.97 V gives f0 = 4.68 MHz (-40 C) and 4.81 MHz (125 C) at VC_MIN = AGND + 1.10 V, above the 4 MHz limit, because the locked ff corners run only at 3.63 V (2.93 and 3.58 MHz there).
      - serious
      - The sizing takes W/L, C, VC_MIN and the copies together, with ff at 2.97 V at both temperatures and the offset at ss cold. VC_MIN must be at most about AGND + 1.05 V. At AGND + 1.03 V, R_M at VC_MIN rises to 27.6 kohm at tt and 74.8 kohm at ss cold, where the gate drive equals Vth, so the offset budget and the inversion claim must be redone.
-     - Still open. The case stands under ``ammlay:sizing`` and ``ammlay:study:crossings``, and those crossings must become gating project checks.
+     - Partly. The sizing package takes ff at 2.97 V at both temperatures as corners and sets VC_MIN = AGND + 1.06 V, where 2/(2 pi R_M C) is 3.69 MHz at worst. At ss cold the device is then only 36 mV above threshold, with R_M = 44 kohm. ``make sizing-check`` holds both in CI. The section's ac bench at these crossings stands under ``ammlay:study:crossings``.
    * - 5
      - The tiled arrays took their LVS schematic from the same placement as their GDS, so a unit that the tiler turned into a dummy, or two exchanged gate nets, would pass LVS.
      - serious

@@ -58,3 +58,14 @@ def values(text, names=()):
     if missing:
         raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
     return found
+
+
+def version():
+    """The ngspice version, as ngspice-NN."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-[\w.]+", done.stdout + done.stderr)
+    if not match:
+        raise SimulationError("ngspice -v printed no version")
+    return match.group(0)

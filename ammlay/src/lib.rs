@@ -9,5 +9,6 @@ pub mod netlist;
 pub mod placement;
 pub mod primitives;
 pub mod reference;
+pub mod sizes;
 pub mod tech;
 pub mod tiler;

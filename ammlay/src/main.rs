@@ -1,6 +1,7 @@
 //! The ammlay command
 
 use ammlay::cells::{build_all, Options};
+use ammlay::sizes;
 use ammlay::tech::{LIMITS, RULES};
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -8,9 +9,12 @@ use std::process::ExitCode;
 const USAGE: &str = "usage:
   ammlay build NAME... --out DIR [--kit KIT] [--w UM] [--l UM] [--fingers N]
   ammlay rules
+  ammlay sizes [FILE]
 
 NAME is DEVICE_ROWSxCOLUMNS, with DEVICE nmos (sg13_hv_nmos) or pmos (sg13_hv_pmos).
-W is the width of one unit over all its fingers; defaults: --w 2 --l 0.5 --fingers 2.";
+W is the width of one unit over all its fingers; defaults: --w 2 --l 0.5 --fingers 2.
+sizes reads the sizing package's sizes file (default sizing/sizes.toml) and prints
+the tuning resistor's cell name, which `ammlay build` takes.";
 
 fn run(args: &[String]) -> Result<(), String> {
     match args.first().map(String::as_str) {
@@ -43,6 +47,18 @@ fn run(args: &[String]) -> Result<(), String> {
             for rule in RULES.iter().chain(LIMITS) {
                 println!("{:<11} {:>10} {:<3}  {:<52} {}", rule.name, rule.number(), rule.unit(), rule.text, rule.section);
             }
+            Ok(())
+        }
+        Some("sizes") => {
+            let path = match args.get(1..) {
+                Some([]) | None => PathBuf::from(sizes::DEFAULT_PATH),
+                Some([file]) => PathBuf::from(file),
+                Some(_) => return Err(USAGE.to_string()),
+            };
+            let read = sizes::read(&path)?;
+            let unit = &read.tuning_resistor;
+            println!("tuning_resistor {} w={}nm l={}nm fingers={}", read.tuning_resistor_cell(), unit.w, unit.l, unit.fingers);
+            println!("capacitor {}aF", read.capacitor_af);
             Ok(())
         }
         Some("help") | Some("--help") | Some("-h") => {

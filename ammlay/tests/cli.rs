@@ -152,3 +152,34 @@ fn prints_rules_with_their_units() {
     let fingers: Vec<String> = line("NG.max").split_whitespace().map(String::from).collect();
     assert_eq!((fingers[1].as_str(), fingers[2].as_str()), ("100", "most"));
 }
+
+#[test]
+fn builds_the_tuning_resistor_from_the_sizes_file() {
+    let file = Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/sizes.toml");
+    println!("case sizes file {}", file.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_ammlay"))
+        .args(["sizes", file.to_str().unwrap()])
+        .output()
+        .expect("ammlay runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let printed = String::from_utf8_lossy(&output.stdout).into_owned();
+    let cell = printed
+        .lines()
+        .find_map(|line| line.strip_prefix("tuning_resistor "))
+        .and_then(|rest| rest.split_whitespace().next())
+        .expect("a tuning_resistor line");
+    assert!(cell.starts_with("nmos_1x1_w"), "{printed}");
+
+    // build the printed cell
+    let out = scratch("tuning_resistor");
+    let (ok, stderr) = ammlay(&["build", cell, "--out", out.to_str().unwrap()]);
+    assert!(ok, "{stderr}");
+    assert!(out.join(format!("netlist/{cell}.spice")).is_file());
+}
+
+#[test]
+fn refuses_a_missing_sizes_file() {
+    let (ok, stderr) = ammlay(&["sizes", "tests/cases/no_such_sizes.toml"]);
+    assert!(!ok);
+    assert!(stderr.starts_with("ammlay: error: ") && stderr.contains("no_such_sizes.toml"), "{stderr}");
+}

@@ -34,6 +34,8 @@ A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `
 
 These bounds keep every coordinate of a cell within 1 m of its origin (xy.max), well inside the 32-bit coordinates of GDS. The build checks every coordinate against xy.max as well, before it writes anything.
 
+`ammlay sizes [FILE]` reads the sizing package's sizes file (`sizing/sizes.toml` by default), checks the tuning resistor's W, L and fingers against the bounds above, and prints the cell name that builds it as one unit (such as `nmos_1x1_w11_l2_nf2`) and C in aF.
+
 `ammlay rules` prints every layout rule that the generators use, by its name in the SG13G2 layout rules document, and the bounds above with their sources. Lengths are given in um and areas in um2.
 
 ## Tiled arrays
@@ -60,17 +62,25 @@ The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p4
 
 Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V and compare its drain current with a kit device of the same size in the same deck. Row T1 allows 1 %. The decks and the cell lists are written by `benches/gen_tiles_dc.py`, and `make test` fails when a committed deck or a configuration's cell list differs from what the script gives.
 
+## Sizing
+
+The Python package in `sizing/` sizes the section's tuning network from ngspice runs of the kit's models. `make sizing` runs `python -m sizing write`, which writes three files that are committed with it: `sizing/sizes.toml` (the triode device, C, the VC range referred to AGND and the targets for the conveyor and the buffer, read by the schematic templates and by ammlay), `cells/tuning_resistor.spice` (the tuning resistor's schematic) and `doc/sizing.md` (the design, the tables per corner and the run that made them).
+
+`make sizing-check` sizes everything again in a temporary folder and fails, with one line per failure, when a committed file would change, when f0 of the tuning network misses 2/(2 pi R_M C) by more than 10 %, when a B1 margin or the device's inversion at VC_MIN does not hold, or when the agreement of equation (3) is unmet without its row in `signoff/pending`. CI runs it after the tests. It runs at most two ngspice processes at a time.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `latchup` (latch-up distances from the drawn shapes), `netlist`, `reference` (netlists from the request), `gds`, `lef`, `cells` and the `ammlay` command |
+| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `latchup` (latch-up distances from the drawn shapes), `netlist`, `reference` (netlists from the request), `sizes` (the sizing package's sizes file), `gds`, `lef`, `cells` and the `ammlay` command |
 | `ammlay/benches/` | the generator benchmark against the kit's KLayout PCells |
 | `lef/` | the committed LEF abstracts of the tiles, written by ammlay |
 | `tests/cases/` | golden netlists and deliberately bad cases for the Rust tests |
 | `ammlay/tests/` | the command-line, bounds, golden-netlist and GDS and LEF read-back tests |
 | `signoff/` | the sign-off configurations (`tiles.toml`, `sizes.toml`, `allpass.toml`), the locked specification `allpass.limits.toml` and the pending list |
 | `benches/` | ngspice testbenches and the scripts that write them |
+| `sizing/` | the sizing package, its templates, tests and the generated `sizes.toml` |
+| `cells/` | schematics written by the sizing package from its templates |
 | `studies/` | design studies outside sign-off |
 | `doc/` | reports and the design review table |
 | `scripts/setup.sh` | machine set-up, called by make and CI |
