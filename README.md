@@ -76,7 +76,7 @@ The Python package in `sizing/` sizes the section's tuning network from ngspice 
 | `ammlay/benches/` | the generator benchmark against the kit's KLayout PCells |
 | `lef/` | the committed LEF abstracts of the tiles, written by ammlay |
 | `tests/cases/` | golden netlists and deliberately bad cases for the Rust tests |
-| `ammlay/tests/` | the command-line, bounds, golden-netlist and GDS and LEF read-back tests |
+| `ammlay/tests/` | the command-line, bounds, golden-netlist, kit rule value and GDS and LEF read-back tests |
 | `signoff/` | the sign-off configurations (`tiles.toml`, `sizes.toml`, `allpass.toml`), the locked specification `allpass.limits.toml` and the pending list |
 | `benches/` | ngspice testbenches and the scripts that write them |
 | `sizing/` | the sizing package, its templates, tests and the generated `sizes.toml` |
