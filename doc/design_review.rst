@@ -118,7 +118,7 @@ These findings came from a read of the first landed code with faults planted in 
      - The ``reference`` unit tests (``finds_a_misspelt_model_in_the_netlister``, ``finds_formatting_faults``, ``holds_the_name_and_port_order_exactly`` and the second-review case 5 tests), and ``ammlay/tests/golden.rs`` (``goldens_match_both_netlists``, ``goldens_use_the_kit_models_and_parameters``), which reads each golden line against the kit's HV MOS model library.
    * - The unit tests were blind to layout faults: a renamed model, a label on the wrong strap, a missing finger and a tie strip without implant all passed ``cargo test``.
      - GDS and LEF read-back tests, and the latch-up measurement on the drawn shapes.
-     - ``ammlay/tests/readback.rs``: ``draws_every_gate_finger``, ``puts_every_label_on_its_own_terminal``, ``gives_every_tie_its_implant_and_contacts``, ``covers_every_device_with_oxide_and_well``, ``abstracts_agree_with_the_layout`` and ``lef_check_sees_each_kind_of_fault``. The ``latchup`` unit tests hold LU.a and LU.b 5 nm either side of 20 um. A renamed model is caught by the golden tests.
+     - ``ammlay/tests/readback.rs``: ``draws_every_gate_finger``, ``puts_every_label_on_its_own_terminal``, ``gives_every_tie_its_implant_and_contacts``, ``covers_every_device_with_oxide_and_well``, ``abstracts_agree_with_the_layout`` and ``lef_check_sees_each_kind_of_fault``. The ``latchup`` unit tests hold LU.a and LU.b 5 nm either side of 20 um. A renamed model is caught by the golden tests, and a rule value moved by one grid step by ``ammlay/tests/kit_rules.rs`` (``every_rule_equals_the_kit_deck``), which reads the kit's DRC rule values.
    * - An unbounded gate length (``--l 1100000``) wrote a 2.5 GB GDS with wrapped coordinates.
      - Bounds on L, W, fingers, rows and columns from the kit's device limits, and every coordinate held within xy.max before anything is written.
      - ``ammlay/tests/cli.rs`` (``refuses_sizes_past_their_bounds``, ``refuses_arrays_past_their_bounds``, ``builds_just_inside_the_bounds``) and ``ammlay/tests/bounds.rs``.
