@@ -34,7 +34,7 @@ First review
      - The Zn copies and the XN output pair run at different drain voltages, which gives about 20 mV of systematic offset.
      - serious
      - Cascoded X output pairs with the cascode bias of their copies, at about 30 uA.
-     - Not written yet. The offset bench (B6, B6_sample) and a copy-ratio bench on the conveyor.
+     - On the conveyor's schematic, the rows ``alpha`` (I(Z)/I(X) within 3 % at 5 MHz) and ``offset_x`` of ``signoff/conveyor.toml`` at the five corners, in CI. The section's offset bench (B6, B6_sample) is not built yet.
    * - 5
      - The offset budget was taken at 6.4 kohm, while R_M reaches 22 kohm at VC_MIN at ss cold.
      - serious
@@ -79,12 +79,12 @@ The second review read the plan and the specification without simulating. The sh
      - A section that oscillates at VC_MIN or at VC = VDD passes every row, because only the thd bench runs a transient and it runs at the 5 MHz setting. The X loop gain scales with R_M/2, which spans about 0.54 to 11 kohm over the VC range and corners. Start-up from a railed ZN is never simulated.
      - serious
      - A gating transient bench on the extracted section: a supply ramp, then a small step at IN, at VC_MIN, at the 5 MHz setting and at VC = VDD, in every corner. It fails on sustained ringing or on ringing that decays slowly, and it includes a start from ZN held at either rail.
-     - Not built yet. The section does not exist, so the case stands under ``ammlay:review:findings`` and ``ammlay:block:allpass``.
+     - Partly. The row ``phase_margin`` of ``signoff/conveyor.toml`` holds each X loop to 45 degrees with loads of 0.27 to 22 kohm (R_M/2 from VC = VDD on a fast cold die to VC_MIN on a slow cold die) at the five corners in CI, and fails a loop gain that crosses unity more than once. The section's settle bench does not exist yet, so the case stands under ``ammlay:review:findings`` and ``ammlay:block:allpass``.
    * - 2
      - With one tail for the six DD devices, V(XP) - V(XN) gains a term in (v_in^2 + v_out^2)/Vov. It vanishes at f0, where B3 is measured, but not below f0. The study gives 7.95 % HD2 at OUT at 1 MHz and 0.049 % at 5 MHz with a shared tail, and 0.012 % and 0.003 % with three tails. A hand estimate gives 7.8 % at 1 MHz.
      - serious
      - Each of the three pairs of a DD stage has its own matched tail, and the DD pair primitive has three tail ports. The thd bench also runs at 1 MHz with VC set for f0 = 5 MHz, to the same 1 % limit.
-     - Not built yet. The case stands under ``ammlay:primitive:ddpair`` and the B3 row.
+     - The conveyor's schematic gives each of its six input pairs its own tail, and its rows ``gain_dc`` and ``lag_18mhz`` of ``signoff/conveyor.toml`` hold the X loops' gain and lag at the five corners in CI. The 1 MHz thd run stands under the B3 row, and the DD pair layout under ``ammlay:primitive:ddpair``.
    * - 3
      - OUT feeds back through Y3, so the measured impedance is Z_buffer s/(s + gamma w0) and depends on VC. A 140 ohm buffer reads 94.6 ohm at VC = VDD and 138.8 ohm at VC_MIN at ss cold, and 125.2 ohm at the 5 MHz setting.
      - serious

@@ -8,6 +8,7 @@ import pathlib
 import sys
 import tempfile
 
+from . import conveyor as conveyor_sizing
 from . import design as sizing_design
 from . import device, equation, f0, network, spice, writer
 
@@ -128,15 +129,24 @@ def equation_item(agreement, rows=None):
                         f"{writer.PENDING_ROW}")
 
 
-def verdicts(design, results, committed_root, fresh_root, pending):
+def conveyor_items(conveyor):
+    return [Item("met" if met else "FAIL", f"conveyor hand model: {text}")
+            for met, text in conveyor_sizing.findings(conveyor)]
+
+
+def verdicts(design, results, committed_root, fresh_root, pending, conveyor=None):
     items = [
         compare(committed_root, fresh_root, writer.SIZES),
         compare(committed_root, fresh_root, writer.CELL),
         compare(committed_root, fresh_root, writer.DOC, ignoring=RUN_LINE),
     ]
+    if conveyor is not None:
+        items.append(compare(committed_root, fresh_root, writer.CONVEYOR_CELL))
     items += f0_items(results)
     items += margin_items(design)
     items.append(equation_item(design.agreement, pending))
+    if conveyor is not None:
+        items += conveyor_items(conveyor)
     return items
 
 
@@ -150,7 +160,7 @@ def report(items, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sizing", description="Size the tuning network.")
+    parser = argparse.ArgumentParser(prog="python -m sizing", description="Size the tuning network and the conveyor.")
     parser.add_argument("command", choices=("write", "check"))
     arguments = parser.parse_args(argv)
 
@@ -158,20 +168,22 @@ def main(argv=None):
         # size and simulate
         design = sizing_design.build()
         results = evaluate(design)
+        conveyor = conveyor_sizing.build(design.targets["r_x_6mhz_max_ohm"].value)
         facts = run_facts()
 
         # write the files in place
         if arguments.command == "write":
-            for path in writer.write(design, results, ROOT, facts):
+            for path in writer.write(design, results, ROOT, facts, conveyor):
                 print(f"sizing: wrote {path.relative_to(ROOT)}")
             items = f0_items(results) + margin_items(design)
             items.append(equation_item(design.agreement))
+            items += conveyor_items(conveyor)
             return report(items, "write")
 
         # compare with a fresh copy
         with tempfile.TemporaryDirectory(prefix="sizing-check-") as folder:
-            writer.write(design, results, folder, facts)
-            return report(verdicts(design, results, ROOT, folder, pending_rows()), "check")
+            writer.write(design, results, folder, facts, conveyor)
+            return report(verdicts(design, results, ROOT, folder, pending_rows(), conveyor), "check")
     except (spice.SimulationError, sizing_design.DesignError, equation.EquationError, f0.MeasurementError,
             OSError, ValueError) as error:
         print(f"FAIL   sizing {arguments.command} cannot run: {error}")
