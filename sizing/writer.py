@@ -382,6 +382,7 @@ def conveyor_doc_lines(conveyor):
     """The conveyor's hand model at every corner."""
     margin_deg = conveyor_sizing.PHASE_MARGIN_DEG * (1 + conveyor_sizing.MARGIN)
     lag_deg = conveyor_sizing.LAG_MAX_DEG / (1 + conveyor_sizing.MARGIN)
+    alpha_pct = conveyor_sizing.ALPHA_ERROR_PCT / (1 + conveyor_sizing.MARGIN)
     lines = [
         "## Conveyor",
         "",
@@ -395,8 +396,11 @@ def conveyor_doc_lines(conveyor):
         "- The DC gain error at a load R_L is R_x0/(R_L + R_x0), with R_x0 = 1/(Gm1 R_G gm_out) and R_G the "
         "resistance at the gates.",
         "- The lag at 18 MHz is atan(f/f_u), with f_u = Gm1 gm_out R_L / (2 pi (C_G + Cc gm_out R_L)).",
+        "- The alpha error at 5 MHz is 2 pi f R_L (Cc + C_X), because the copies also carry the current into Cc and "
+        "into C_X, the other capacitance at X.",
         f"- Cc lies between Gm1/(2 pi f_F tan {90 - margin_deg:g} degrees), for {margin_deg:g} degrees of margin "
-        f"against the fold-node pole f_F, and the largest Cc that keeps the lag within {lag_deg:.1f} degrees.",
+        f"against the fold-node pole f_F, and the largest Cc that keeps both the lag within {lag_deg:.1f} degrees "
+        f"and the alpha error within {alpha_pct:.2f} %.",
         "",
         f"The output pair takes the current left in the {conveyor_sizing.CURRENT_MAX_UA:g} uA budget less "
         f"{100 * conveyor_sizing.MARGIN:g} % at the worst corner, {conveyor.out_design_ua:g} uA by design, because "
@@ -407,10 +411,10 @@ def conveyor_doc_lines(conveyor):
         "",
     ]
     header = ["Corner", "Output (uA)", "VDD (uA)", "Gm1 (uS)", "gm_out (uS)", "C_G (fF)", "R_x at 6 MHz (ohm)",
-              "Gain error (%)", "Lag at 18 MHz (deg)", "Fold pole (MHz)", "Cc window (pF)"]
+              "Gain error (%)", "Lag at 18 MHz (deg)", "Alpha error (%)", "Fold pole (MHz)", "Cc window (pF)"]
     rows = [[name, f"{f.out_ua:.1f}", f"{f.supply_ua:.0f}", f"{f.gm1_us:.0f}", f"{f.gm_out_us:.0f}",
              f"{f.gate_ff:.0f}", f"{f.r_x_6mhz_ohm:.1f}", f"{f.gain_error_pct:.2f}", f"{f.lag_18mhz_deg:.1f}",
-             f"{f.fold_pole_mhz:.0f}", f"{f.cc_min_pf:.3f} to {f.cc_max_pf:.3f}"]
+             f"{f.alpha_error_pct:.2f}", f"{f.fold_pole_mhz:.0f}", f"{f.cc_min_pf:.3f} to {f.cc_max_pf:.3f}"]
             for name, f in conveyor.figures.items()]
     return lines + _table(header, rows) + [""]
 

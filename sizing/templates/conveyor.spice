@@ -20,8 +20,8 @@ XPC VCN VBP VDD VDD sg13_hv_pmos ${source}
 XND VCN VCN NC VSS sg13_hv_nmos ${ncas_diode}
 XNT NC VCN VSS VSS sg13_hv_nmos ${ncas_triode}
 
-* Hold both cascode gates at AC ground. The output cascodes of both loops couple X into them, and
-* without these capacitors the loops ring through the shared bias near 130 MHz.
+* Hold both cascode gates at AC ground. The output cascodes couple X into them, and without these
+* capacitors a loop with X unloaded has no gain margin.
 XBP VCP VDD cap_cmim ${bypass}
 XBN VCN VSS cap_cmim ${bypass}
 

@@ -27,7 +27,12 @@ CORNERS["ss_cold_high"] = corner_data.Corner("ss_cold_high", "ss", 3.63, -40, "w
 
 # rows with the sizing's tighter R_x target; a negative limit is a least value
 LIMITS = {"rx6": 43.41, "rx18": 200.0, "gain_err_pct": 1.0, "lag18": 20.0, "pm": -45.0, "pm_lc": -45.0,
-          "crossings": 1.0, "alpha_err_pct": 3.0, "offset_mv": 5.0, "current_ua": 650.0, "out_ua": 1e9}
+          "crossings": 1.0, "alpha_err_pct": 3.0, "offset_mv": 5.0, "current_ua": 650.0, "out_ua": 1e9,
+          "gm_open_db": -6.0, "pm_open": -45.0}
+
+# capacitance added at each X for the open-load check, as the triode R_M and the wiring would add
+OPEN_LOADS = (22.1e3, 1e9)
+OPEN_X_F = 60e-15
 
 
 def cell(fields, extra=(), remove=()):
@@ -40,6 +45,11 @@ def cell(fields, extra=(), remove=()):
         block, device = line.split(":", 1)
         text = text.replace(f".ends {block}", f"{device}\n.ends {block}")
     return text
+
+
+def with_x_capacitance(text, farads):
+    """The cell with a capacitor from each X to VSS, a stand-in for the load's and the wiring's capacitance."""
+    return text.replace(".ends conveyor_loop", f"CXS X VSS {farads:g}\n.ends conveyor_loop")
 
 
 def supplies():
@@ -159,16 +169,19 @@ def opened_deck(corner, text, loads=LOADS):
 
 
 def range_deck(corner, text, load):
-    """X against Y1 swept over the supply, and against Y1 = Y2 swept together, with the load at each X."""
+    """X against Y1 swept from AGND to VDD and from AGND to 0 V, and against Y1 = Y2 swept together, with the
+    load at each X. Both sweeps start at AGND, where the operating point converges."""
     lines = [f"conveyor input range at {corner.name}", corner.header(), text, *supplies(),
              "IB2 vdd ib2 10u", "VY1 y1 0 dc {agnd}",
              "XS y1 agnd agnd sp sn szp szn agnd vdd 0 ib conveyor",
              f"RLP sp agnd {load}", f"RLN sn agnd {load}", "VZP szp agnd 0", "VZN szn agnd 0",
              "XM y1 y1 agnd cp cn czp czn agnd vdd 0 ib2 conveyor",
              f"RMP cp agnd {load}", f"RMN cn agnd {load}", "VMP czp agnd 0", "VMN czn agnd 0",
-             ".control", f"dc VY1 0 {corner.vdd:g} 0.005",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "wrdata range.txt v(y1) v(sp) v(sn) v(cp) v(cn) v(agnd)", ".endc", ".end"]
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             f"dc VY1 {corner.agnd:g} {corner.vdd:g} 0.005",
+             "wrdata range_up.txt v(y1) v(sp) v(sn) v(cp) v(cn) v(agnd)",
+             f"dc VY1 {corner.agnd:g} 0 -0.005",
+             "wrdata range_down.txt v(y1) v(sp) v(sn) v(cp) v(cn) v(agnd)", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -218,14 +231,38 @@ def margins(f, loop):
     return [180 + phase[index] for index in range(1, len(f)) if (magnitude[index - 1] >= 1) != (magnitude[index] >= 1)]
 
 
-def loop_figures(folder, loads=LOADS):
+def return_ratios(folder, loads=LOADS):
     """Return ratio by double injection: T = i2/(i1 v2 - i2^2) - 1 for a gate that draws no DC current."""
     f, values = complex_columns(folder / "loop.txt")
     found = {}
     for k, load in enumerate(loads):
         _, i1, v2, i2 = values[4 * k: 4 * k + 4]
-        found[load] = margins(f, i2 / (i1 * v2 - i2 ** 2) - 1)
-    return found
+        found[load] = i2 / (i1 * v2 - i2 ** 2) - 1
+    return f, found
+
+
+def loop_figures(folder, loads=LOADS):
+    f, found = return_ratios(folder, loads)
+    return {load: margins(f, loop) for load, loop in found.items()}
+
+
+def gain_margin_db(f, loop):
+    """-20 log |T| where the phase first falls through -180 degrees; a loop that never gets there has none."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase = phase - 360 * np.round(phase[0] / 360)
+    below = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    return float(-20 * np.log10(np.abs(loop[below[0]]))) if len(below) else float("inf")
+
+
+def open_figures(folder, loads=OPEN_LOADS):
+    """Smallest gain margin and phase margin at the large and open loads."""
+    f, found = return_ratios(folder, loads)
+    gains, phases = [], []
+    for loop in found.values():
+        gains.append(gain_margin_db(f, loop))
+        crossing = margins(f, loop)
+        phases.append(crossing[0] if len(crossing) == 1 else float("-inf"))
+    return {"gm_open_db": min(gains), "pm_open": min(phases)}
 
 
 def opened_figures(folder, loads=LOADS):
@@ -233,8 +270,8 @@ def opened_figures(folder, loads=LOADS):
     return {load: margins(f, -values[2 * k] / values[2 * k + 1]) for k, load in enumerate(loads)}
 
 
-def summary(op_text, ac, loop, opened):
-    """The rows' figures at one corner."""
+def summary(op_text, ac, loop, opened, unloaded):
+    """The rows' figures at one corner, and the open-load check."""
     values = spice.values(op_text)
     gains = [abs(ac[load][key]) for load in (270.0, 11e3, 22.1e3) for key in ("gain_p", "gain_n")]
     return {
@@ -249,6 +286,7 @@ def summary(op_text, ac, loop, opened):
         "offset_mv": 1e3 * max(abs(values["offp"]), abs(values["offn"])),
         "current_ua": 1e6 * values["idd"],
         "out_ua": 1e6 * values["@n.xc.xlp.xon.nsg13_hv_nmos[ids]"],
+        **unloaded,
     }
 
 
@@ -263,7 +301,9 @@ def evaluate(text, names, tag):
         folder, _ = run(loop_deck(corner, text), f"{tag}-loop-{name}")
         loop = loop_figures(folder)
         folder, _ = run(opened_deck(corner, text), f"{tag}-opened-{name}")
-        return summary(op_text, ac, loop, opened_figures(folder))
+        opened = opened_figures(folder)
+        folder, _ = run(loop_deck(corner, with_x_capacitance(text, OPEN_X_F), OPEN_LOADS), f"{tag}-open-{name}")
+        return summary(op_text, ac, loop, opened, open_figures(folder))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(one, name) for name in names}

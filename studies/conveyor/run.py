@@ -13,6 +13,7 @@ from sizing import spice
 SPEC_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS = ("ff_hot_low", "ss_cold_high")
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim")
+SECTION_C_PF = 10.0
 
 
 def corners(text):
@@ -58,7 +59,7 @@ def device_table(text):
 
 def headroom(text):
     """The three MOS devices closest to leaving saturation at each corner, triode devices left out."""
-    triode = ("xpt", "xnt", "xkn")
+    triode = ("xpt", "xnt")
     for name in SPEC_CORNERS + CROSSINGS:
         found, _ = operating_point(text, name)
         rows = sorted((abs(value["vds"]) - abs(value["vdss"]), path) for path, value in found.items()
@@ -84,7 +85,9 @@ def input_range(text):
         corner = harness.CORNERS[name]
         for load in (1e3, 22.1e3):
             folder, _ = harness.run(harness.range_deck(corner, text, load), f"range-{name}-{load:g}")
-            _, data = harness.table(folder / "range.txt")
+            _, up = harness.table(folder / "range_up.txt")
+            _, down = harness.table(folder / "range_down.txt")
+            data = np.vstack([down[::-1], up[1:]])
             y, sp, sn, cp, cn, agnd = (data[:, index] for index in range(1, 7))
             d = y - agnd
             p_low, p_high = follow_range(d, (sp - agnd) - d)
@@ -98,12 +101,61 @@ def input_range(text):
                   f"VDD; Y1 = Y2 from AGND - 0.5 V to AGND + 0.5 V moves X by {shift:.3f} mV")
 
 
+def section_deck(corner, text, vc_above_agnd, transient):
+    """IN on Y1 and ZP, ZN on Y3 and the capacitor's top plate, the triode R_M from XP to XN, OUT = ZN unbuffered."""
+    cell = text + (harness.ROOT / "cells" / "tuning_resistor.spice").read_text()
+    lines = [f"conveyor in a section at {corner.name}", corner.header(), cell, *harness.supplies(),
+             "VIN in agnd dc 0 ac 1 pulse(0 10m 100n 1n 1n 1 2)", f"VVC vc agnd {vc_above_agnd}",
+             "XC in agnd zn xp xn in zn agnd vdd 0 ib conveyor", "XRM xp xn vc 0 tuning_resistor",
+             f"CT zn in {SECTION_C_PF}p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    if transient:
+        lines += ["tran 0.05n 1.2u 0 0.05n", "wrdata section.txt v(xp) v(xn) v(zn) v(agnd)"]
+    else:
+        lines += ["ac dec 40 10k 100meg", "wrdata section.txt v(zn)"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def section(text):
+    """The sign of the Z currents at tt, and a 10 mV step at IN at every corner and three VC settings."""
+    corner = harness.CORNERS["tt"]
+    folder, _ = harness.run(section_deck(corner, text, 1.248, False), "section-ac-tt")
+    f, (out,) = harness.complex_columns(folder / "section.txt")
+    phase = np.degrees(np.unwrap(np.angle(out)))
+    for hz in (1e5, 1e6, 5e6, 18e6):
+        index = int(np.argmin(np.abs(f - hz)))
+        print(f"section at tt: OUT/IN at {hz / 1e6:g} MHz is {abs(out[index]):.3f} at {phase[index]:+.1f} degrees")
+    for name in SPEC_CORNERS:
+        for vc in ("1.06", "1.25", "{vdd/2}"):
+            folder, _ = harness.run(section_deck(harness.CORNERS[name], text, vc, True),
+                                    f"section-step-{name}-{vc.strip('{}/')}")
+            _, data = harness.table(folder / "section.txt")
+            time, xp, xn, zn, agnd = (data[:, index] for index in range(5))
+            late = time > 0.9e-6
+            common = 1e3 * (xp[late] + xn[late] - 2 * agnd[late])
+            out = 1e3 * (zn[late] - agnd[late])
+            print(f"section at {name}, VC = AGND + {vc}: from 0.8 us after the step XP + XN - 2 AGND spans "
+                  f"{common.min():.3f} to {common.max():.3f} mV and OUT - AGND {out.min():.3f} to {out.max():.3f} mV")
+
+
+def stability(text):
+    """Gain and phase margin with 0, 30 and 60 fF more at each X, at 22.1 kohm and with X unloaded."""
+    for name in SPEC_CORNERS:
+        for farads in (0.0, 30e-15, 60e-15):
+            cell = harness.with_x_capacitance(text, farads) if farads else text
+            folder, _ = harness.run(harness.loop_deck(harness.CORNERS[name], cell, harness.OPEN_LOADS),
+                                    f"stability-{name}-{farads * 1e15:.0f}")
+            found = harness.open_figures(folder)
+            print(f"stability at {name}, {farads * 1e15:.0f} fF more at X: gain margin {found['gm_open_db']:.1f} dB, "
+                  f"phase margin {found['pm_open']:.1f} degrees")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=("corners", "devices", "headroom", "range"))
+    runs = {"corners": corners, "devices": device_table, "headroom": headroom, "range": input_range,
+            "stability": stability, "section": section}
+    parser.add_argument("run", choices=runs)
     arguments = parser.parse_args()
-    text = harness.CELL.read_text()
-    {"corners": corners, "devices": device_table, "headroom": headroom, "range": input_range}[arguments.run](text)
+    runs[arguments.run](harness.CELL.read_text())
 
 
 if __name__ == "__main__":

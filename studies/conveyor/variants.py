@@ -14,15 +14,15 @@ VARIANTS = {
     "sized": {},
     "no_bypass": {"remove": ["XBP", "XBN"]},
     "no_bridge": {"remove": ["XGG"]},
-    "no_bypass_bridge": {"remove": ["XBP", "XBN", "XGG"]},
-    "cc_250": {"fields": {"cc": "w=12.85u l=12.85u"}},
+    "series_triode": {"remove": ["XCC"], "extra": ["conveyor_loop:XCC X CN cap_cmim w=11.35u l=11.35u",
+                                                  "conveyor_loop:XKN CN VDD NA VSS sg13_hv_nmos w=1u l=0.45u ng=1"]},
+    "cc_into_fold_too": {"fields": {"cc": "w=8.05u l=8.05u"},
+                         "extra": ["conveyor_loop:XCP X FA cap_cmim w=8.05u l=8.05u"]},
     "cc_300": {"fields": {"cc": "w=14.09u l=14.09u"}},
     "cc_170": {"fields": {"cc": "w=10.6u l=10.6u"}},
-    "degeneration_2k1": {"fields": {"degeneration": "w=1u l=7.81u"}},
-    "cc_into_fold_too": {"fields": {"cc": "w=8.05u l=8.05u"},
-                         "extra": ["conveyor_loop:XCP X CP cap_cmim w=8.05u l=8.05u",
-                                   "conveyor_loop:XKP CP VSS FA VDD sg13_hv_pmos w=2u l=0.45u ng=1"]},
-    "ncas_short": {"fields": {"ncas": "w=4.5u l=0.45u ng=1", "ncas_diode": "w=1.125u l=0.45u ng=1"}},
+    "degeneration_3k": {"fields": {"degeneration": "w=1u l=11.405u"}},
+    "mirror_2u": {"fields": {"mirror": "w=20u l=2u ng=2"}},
+    "mirror_1u": {"fields": {"mirror": "w=10u l=1u ng=1"}},
 }
 
 
