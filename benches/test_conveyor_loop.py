@@ -26,7 +26,7 @@ def test_margin_of_a_two_pole_loop_matches_the_hand_value():
     frequencies = sweep(1, 1e10, 40)
     ratios = two_poles(frequencies, 1000, 1e3, 1e6)
 
-    # by hand: x = f^2 solves (1 + x/p1^2)(1 + x/p2^2) = 1000^2
+    # closed form: x = f^2 solves (1 + x/p1^2)(1 + x/p2^2) = 1000^2
     a, b, c = 1 / (1e3 * 1e6) ** 2, 1 / 1e3 ** 2 + 1 / 1e6 ** 2, 1 - 1000 ** 2
     crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))

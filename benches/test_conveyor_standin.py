@@ -125,7 +125,7 @@ def test_dc_takes_the_larger_offset_in_either_order(tmp_path):
 
 
 def two_pole_margin(c2, load):
-    """Phase margin of gm R1 / ((1 + s/p1)(1 + s/p2)) times R_L / (R_L + Ro), by hand."""
+    """Phase margin of gm R1 / ((1 + s/p1)(1 + s/p2)) times R_L / (R_L + Ro), in closed form."""
     gain = LOOP["standin_gm"] * LOOP["standin_r1"] * load / (load + LOOP["standin_ro"])
     p1 = 1 / (2 * math.pi * LOOP["standin_r1"] * LOOP["standin_c1"])
     p2 = 1 / (2 * math.pi * LOOP["standin_r2"] * c2)
