@@ -13,7 +13,11 @@ PMOS = "sg13_hv_pmos"
 # currents in uA
 REFERENCE_UA = 10.0
 BIAS_UA = 5.0
-BIAS_BRANCHES = 6
+BIAS_BRANCHES = 4
+
+# the two replica branches run at 6 uA so that the NMOS floating-source replica stays above the kit's 0.30 um
+REPLICA_UA = 6.0
+REPLICA_BRANCHES = 2
 TAIL_UA = 20.0
 CASCODE_UA = 20.0
 FOLD_UA = 3 * TAIL_UA + CASCODE_UA
@@ -49,7 +53,7 @@ NCAS_TRIODE_RATIO = 0.0625
 TRIODE_W_UM = {"p": 1.0, "n": 0.5}
 
 GRID_UM = 0.005
-MIN_W_UM = 0.15
+MIN_W_UM = 0.30
 FINGER_UM = {"default": 10.0, "output": 5.0, "matched": 5.0}
 OUTPUT_STEP_UA = 0.5
 
@@ -379,7 +383,8 @@ def supply_ua(points, out_design_ua):
     fold = FOLD_UA * sink * current_factor(points["fold"])
     out = out_design_ua * output_factor(points)
     loop = 2 * fold + 2 * out
-    return REFERENCE_UA + BIAS_BRANCHES * BIAS_UA * sink + 2 * loop, loop
+    bias = (BIAS_BRANCHES * BIAS_UA + REPLICA_BRANCHES * REPLICA_UA) * sink
+    return REFERENCE_UA + bias + 2 * loop, loop
 
 
 def stage(points, devices, r_deg, out_ua):
@@ -410,8 +415,10 @@ def first_stage_devices():
         "pcas_diode": sized(GROUPS["pcas"], BIAS_UA),
         "ncas_diode": sized(GROUPS["ncas"], BIAS_UA),
         "icas_diode": sized(GROUPS["icas_diode"], BIAS_UA),
-        "fsn_replica": sized(GROUPS["fsn"], BIAS_UA),
-        "fsp_replica": sized(GROUPS["fsp"], BIAS_UA),
+        "replica_source": sized(GROUPS["fold"], REPLICA_UA),
+        "replica_sink": sized(GROUPS["sink"], REPLICA_UA),
+        "fsn_replica": sized(GROUPS["fsn"], REPLICA_UA),
+        "fsp_replica": sized(GROUPS["fsp"], REPLICA_UA),
     }
     found["pcas_triode"] = triode(found["pcas_diode"], PCAS_TRIODE_RATIO, "p")
     found["ncas_triode"] = triode(found["ncas_diode"], NCAS_TRIODE_RATIO, "n")
@@ -423,8 +430,8 @@ def with_output(devices, out_design_ua):
     found = dict(devices)
     for name in ("outn", "outp", "outn_cascode", "outp_cascode"):
         found[name] = sized(GROUPS[name], out_design_ua)
-    found["outn_replica"] = sized(GROUPS["outn"], BIAS_UA)
-    found["outp_replica"] = sized(GROUPS["outp"], BIAS_UA)
+    found["outn_replica"] = sized(GROUPS["outn"], REPLICA_UA)
+    found["outp_replica"] = sized(GROUPS["outp"], REPLICA_UA)
     return found
 
 
@@ -576,7 +583,7 @@ def fields(conveyor):
         "outp_cascode": "outp_cascode", "pcas_diode": "pcas_diode", "pcas_triode": "pcas_triode",
         "ncas_diode": "ncas_diode", "ncas_triode": "ncas_triode", "icas_diode": "icas_diode",
         "fsn_replica": "fsn_replica", "fsp_replica": "fsp_replica", "outn_replica": "outn_replica",
-        "outp_replica": "outp_replica",
+        "outp_replica": "outp_replica", "replica_source": "replica_source", "replica_sink": "replica_sink",
     }
     found = {field: devices[name].spice() for field, name in names.items()}
     found["degeneration"] = f"w={RPPD_W_UM:g}u l={conveyor.rppd_l_um:g}u"

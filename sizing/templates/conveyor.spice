@@ -30,12 +30,12 @@ XSI VCI IBIAS VSS VSS sg13_hv_nmos ${sink}
 XDI VCI VCI VDD VDD sg13_hv_pmos ${icas_diode}
 
 * replicate the output NMOS and the floating NMOS
-XPF VFN VBP VDD VDD sg13_hv_pmos ${source}
+XPF VFN VBP VDD VDD sg13_hv_pmos ${replica_source}
 XNF VFN VFN RN VSS sg13_hv_nmos ${fsn_replica}
 XNO RN RN VSS VSS sg13_hv_nmos ${outn_replica}
 
 * replicate the output PMOS and the floating PMOS
-XSF VFP IBIAS VSS VSS sg13_hv_nmos ${sink}
+XSF VFP IBIAS VSS VSS sg13_hv_nmos ${replica_sink}
 XPF2 VFP VFP RP VDD sg13_hv_pmos ${fsp_replica}
 XPO RP RP VDD VDD sg13_hv_pmos ${outp_replica}
 .ends conveyor_bias

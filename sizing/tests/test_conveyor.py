@@ -112,7 +112,8 @@ def test_currents_hand_calculation():
     supply, loop = conveyor.supply_ua(points, 60.0)
     # folds 80 x 1.032 x 0.95 = 78.432 uA, outputs 60 x 0.845 = 50.7 uA
     assert loop == pytest.approx(2 * 78.432 + 2 * 50.7)
-    assert supply == pytest.approx(10 + 30 * 1.032 + 2 * loop)
+    # bias branches 4 x 5 uA and replicas 2 x 6 uA
+    assert supply == pytest.approx(10 + 32 * 1.032 + 2 * loop)
 
 
 def test_output_current_from_the_worst_corner_in_either_order():

@@ -88,12 +88,12 @@ Every device of the bias and of one loop, with its drain current, gm and saturat
 | conveyor_bias | XBN | cap_cmim | w=19.945u l=19.945u | | | |
 | conveyor_bias | XSI | sg13_hv_nmos | w=5u l=2u ng=1 | 5.33 | 45.0 | 2351 |
 | conveyor_bias | XDI | sg13_hv_pmos | w=20u l=1u ng=2 | 5.34 | 64.0 | 605 |
-| conveyor_bias | XPF | sg13_hv_pmos | w=5u l=1u ng=1 | 5.33 | 37.3 | 1073 |
-| conveyor_bias | XNF | sg13_hv_nmos | w=0.28u l=0.45u ng=1 | 5.33 | 30.9 | 832 |
-| conveyor_bias | XNO | sg13_hv_nmos | w=0.32u l=0.45u ng=1 | 5.33 | 31.1 | 673 |
-| conveyor_bias | XSF | sg13_hv_nmos | w=5u l=2u ng=1 | 5.03 | 43.1 | 703 |
-| conveyor_bias | XPF2 | sg13_hv_pmos | w=0.56u l=0.45u ng=1 | 5.03 | 20.5 | 1074 |
-| conveyor_bias | XPO | sg13_hv_pmos | w=0.77u l=0.4u ng=1 | 5.03 | 25.6 | 683 |
+| conveyor_bias | XPF | sg13_hv_pmos | w=6u l=1u ng=2 | 6 (design) | | |
+| conveyor_bias | XNF | sg13_hv_nmos | w=0.34u l=0.45u ng=1 | 6 (design) | | |
+| conveyor_bias | XNO | sg13_hv_nmos | w=0.385u l=0.45u ng=1 | 6 (design) | | |
+| conveyor_bias | XSF | sg13_hv_nmos | w=6u l=2u ng=2 | 6 (design) | | |
+| conveyor_bias | XPF2 | sg13_hv_pmos | w=0.675u l=0.45u ng=1 | 6 (design) | | |
+| conveyor_bias | XPO | sg13_hv_pmos | w=0.925u l=0.4u ng=1 | 6 (design) | | |
 | conveyor_loop | XA1, XB1, XA2, XB2, XA3, XB3 | sg13_hv_nmos | w=50u l=0.5u ng=5 | 20.04 | 428.3 | 628 |
 | conveyor_loop | XR1, XR2, XR3 | rppd | w=1u l=17.245u | | | |
 | conveyor_loop | XTA1 to XTB3 (six) | sg13_hv_nmos | w=20u l=2u ng=4 | 20.04 | 172.1 | 629 |
@@ -115,43 +115,43 @@ Every device of the bias and of one loop, with its drain current, gm and saturat
 | conveyor_loop | XONC, XZNC | sg13_hv_nmos | w=12.6u l=0.45u ng=2 | 41.52 | 486.9 | 1118 |
 | conveyor_loop | XCC | cap_cmim | w=11.35u l=11.35u | | | |
 
-Made by the devices run (`run.py devices` in the conveyor study) on the cell of 2026-12-25. The VDD current at tt in the same run is 543.7 uA. The dummy floating source splits its current differently from the A branch's (4.4 and 19.5 uA against 10.8 and 13.0 uA), because the mirror's diode node sits at another voltage than GN. It still carries the whole B-branch current, which is what the mirror needs.
+Made by the devices run (`run.py devices` in the conveyor study) on the cell of 2026-12-25, before the two replica branches moved from 5 uA to 6 uA so that the NMOS floating-source replica XNF is no narrower than the kit's 0.30 um minimum for sg13_hv_nmos (it was 0.28 um). The six replica rows give the new sizes and their design current; the devices run was not repeated on them. The VDD current at tt in the same run is 543.7 uA. The dummy floating source splits its current differently from the A branch's (4.4 and 19.5 uA against 10.8 and 13.0 uA), because the mirror's diode node sits at another voltage than GN. It still carries the whole B-branch current, which is what the mirror needs.
 
 ## Results at the five corners
 
-The block's benches ran with `signoff run signoff/conveyor.toml --only spec -j 2` on 2026-12-25 (signoff 1.6c, ngspice 45), on the schematic. Every row passes at every corner. The worst corner of each row is in bold.
+The block's benches ran with `signoff run signoff/conveyor.toml -j 6` on 2026-12-25 (signoff 1.6c, ngspice 45), on the schematic, after the replica branches moved to 6 uA (below). Every row passes at every corner. The worst corner of each row is in bold.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|---|
-| rx_6mhz (ohm) | at most 50 | 26.54 | 25.24 | **39.07** | 20.23 | 33.35 | 22 % (10 % against the sizing's 43.41 ohm) |
-| rx_18mhz (ohm) | at most 200 | 80.06 | 74.96 | **124.3** | 58.93 | 103.7 | 38 % |
-| gain_dc (%) | at most 1 | 0.306 | 0.326 | 0.451 | 0.274 | **0.628** | 37 % |
-| lag_18mhz (degrees) | at most 20 | 11.94 | 12.25 | **17.16** | 8.98 | 13.09 | 14 % |
-| phase_margin (degrees) | at least 45 | 53.34 | 54.92 | 55.18 | **51.47** | 52.20 | 14 % |
-| alpha (%) | at most 3 | 2.429 | 2.608 | **2.625** | 2.247 | 2.261 | 12 % |
-| offset_x (mV) | within 5 | 0.043 | 0.034 | **0.094** | 0.009 | 0.090 | 98 % |
-| current (uA) | at most 650 | 543.7 | 527.6 | 526.7 | **562.0** | 548.6 | 14 % |
+| rx_6mhz (ohm) | at most 50 | 26.19 | 25.09 | **38.64** | 19.85 | 32.33 | 23 % (11 % against the sizing's 43.41 ohm) |
+| rx_18mhz (ohm) | at most 200 | 79.06 | 74.59 | **123.6** | 57.92 | 100.8 | 38 % |
+| gain_dc (%) | at most 1 | 0.2981 | 0.326 | 0.4358 | 0.2666 | **0.5573** | 44 % |
+| lag_18mhz (degrees) | at most 20 | 11.88 | 12.22 | **17.18** | 8.915 | 12.94 | 14 % |
+| phase_margin (degrees) | at least 45 | 53.32 | 54.92 | 54.94 | **51.51** | 52.15 | 14 % |
+| alpha (%) | at most 3 | 2.428 | 2.607 | **2.623** | 2.247 | 2.258 | 13 % |
+| offset_x (mV) | within 5 | 0.048 | 0.035 | **0.107** | 0.013 | 0.103 | 98 % |
+| current (uA) | at most 650 | 554.3 | 531.7 | 536 | **574.6** | 565.2 | 12 % |
 
 The gain row covers 270 ohm, 11 kohm and 22 kohm, and the phase-margin row 270 ohm to 22 kohm, as the sizing's largest R_M/2 of 22.1 kohm asks. The alpha row takes the complex error |I(Z)/I(X) - 1|, whose quadrature part is the current into Cc and into the other capacitance at X, so it grows by about 0.5 % for every 50 fF that layout adds at X (study, 50 fF at X).
 
 ### Crossings
 
-The crossings ran once, outside CI, with `signoff sim signoff/conveyor.toml rx gain loop alpha dc --corner ff_hot --schematic --at vdd=2.97 --at agnd=1.485` and the same with `--corner ss_cold --at vdd=3.63 --at agnd=1.815`, on 2026-12-25. Both meet every row, so neither needs a pending row.
+The crossings ran once, outside CI, with `signoff sim signoff/conveyor.toml rx gain loop alpha dc --corner ff_hot --schematic --at vdd=2.97 --at agnd=1.485` and the same with `--corner ss_cold --at vdd=3.63 --at agnd=1.815`, on 2026-12-25, on the cell with 6 uA replica branches. Both meet every row, so neither needs a pending row.
 
 | Row | Limit | ff, 125 C, 2.97 V | ss, -40 C, 3.63 V |
 |---|---|---|---|
-| rx_6mhz (ohm) | at most 50 | 35.18 | 23.77 |
-| rx_18mhz (ohm) | at most 200 | 109.8 | 70.52 |
-| gain_dc (%) | at most 1 | 0.667 | 0.308 |
-| lag_18mhz (degrees) | at most 20 | 13.60 | 11.82 |
-| phase_margin (degrees) | at least 45 | 52.13 | 54.98 |
-| alpha (%) | at most 3 | 2.281 | 2.592 |
-| offset_x (mV) | within 5 | 0.082 | 0.044 |
-| current (uA) | at most 650 | 529.2 | 558.9 |
+| rx_6mhz (ohm) | at most 50 | 34.02 | 23.63 |
+| rx_18mhz (ohm) | at most 200 | 106.2 | 70.19 |
+| gain_dc (%) | at most 1 | 0.590 | 0.308 |
+| lag_18mhz (degrees) | at most 20 | 13.41 | 11.79 |
+| phase_margin (degrees) | at least 45 | 52.10 | 54.97 |
+| alpha (%) | at most 3 | 2.278 | 2.592 |
+| offset_x (mV) | within 5 | 0.092 | 0.046 |
+| current (uA) | at most 650 | 544.7 | 563.8 |
 
 ### Mismatch
 
-The stretch row offset_x_mc misses. Over 30 mismatch samples at tt the signed X offset is 0.19 mV mean and 8.5 mV sigma, so the 3 sigma band is -25.3 to 25.7 mV against 5 mV (sign-off run). The crossings give 26.4 mV and 25.1 mV at 3 sigma. The section's offset servo nulls this offset at DC (Ammlay architecture, Offset servo), so no binding row depends on it. In the same samples the VDD current at tt spreads from 508 to 600 uA (25.4 uA sigma), mostly through the output pair's quiescent current, whose translinear replicas are 0.28 to 0.77 um wide. The current row holds the nominal schematic only.
+The stretch row offset_x_mc misses. Over 30 mismatch samples at tt the signed X offset is 0.19 mV mean and 8.5 mV sigma, so the 3 sigma band is -25.3 to 25.7 mV against 5 mV (sign-off run). The crossings give 26.4 mV and 25.1 mV at 3 sigma on the new cell. The section's offset servo nulls this offset at DC (Ammlay architecture, Offset servo), so no binding row depends on it. In the same samples the VDD current at tt spreads from 508 to 600 uA (25.4 uA sigma), mostly through the output pair's quiescent current, whose translinear replicas were 0.28 to 0.77 um wide in that run (0.34 to 0.925 um now; the full sign-off run of the new cell gives the same 3 sigma offset band, and its current spread was not read again). The current row holds the nominal schematic only.
 
 ## Study runs
 

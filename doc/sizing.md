@@ -203,12 +203,12 @@ The package also sizes the conveyor, writes its devices to the [conveyor] tables
 - The alpha error at 5 MHz is 2 pi f R_L (Cc + C_X), because the copies also carry the current into Cc and into C_X, the other capacitance at X.
 - Cc lies between Gm1/(2 pi f_F tan 40.5 degrees), for 49.5 degrees of margin against the fold-node pole f_F, and the largest Cc that keeps both the lag within 18.2 degrees and the alpha error within 2.73 %.
 
-The output pair takes the current left in the 650 uA budget less 10 % at the worst corner, 56 uA by design, because R_x, the DC gain and the lag all improve with it. The sizing fails when a figure below misses its row less 10 % at any corner, or when Cc = 0.195 pF, which simulation chose, leaves its window. These are hand-model figures. The block's benches measure the same rows on the schematic.
+The output pair takes the current left in the 650 uA budget less 10 % at the worst corner, 55.5 uA by design, because R_x, the DC gain and the lag all improve with it. The sizing fails when a figure below misses its row less 10 % at any corner, or when Cc = 0.195 pF, which simulation chose, leaves its window. These are hand-model figures. The block's benches measure the same rows on the schematic.
 
 | Corner | Output (uA) | VDD (uA) | Gm1 (uS) | gm_out (uS) | C_G (fF) | R_x at 6 MHz (ohm) | Gain error (%) | Lag at 18 MHz (deg) | Alpha error (%) | Fold pole (MHz) | Cc window (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50.2 | 579 | 221 | 455 | 54 | 20.4 | 0.29 | 9.2 | 2.61 | 438 | 0.094 to 0.207 |
-| ss_cold | 50.0 | 574 | 238 | 495 | 52 | 16.8 | 0.22 | 8.1 | 2.63 | 469 | 0.095 to 0.205 |
-| ss_hot | 49.1 | 567 | 193 | 362 | 54 | 29.3 | 0.65 | 11.4 | 2.58 | 363 | 0.099 to 0.211 |
-| ff_cold | 50.9 | 589 | 241 | 534 | 55 | 16.0 | 0.19 | 7.9 | 2.66 | 497 | 0.090 to 0.202 |
-| ff_hot | 50.1 | 580 | 197 | 391 | 57 | 28.0 | 0.54 | 11.1 | 2.60 | 387 | 0.095 to 0.209 |
+| tt | 49.7 | 579 | 221 | 451 | 54 | 20.4 | 0.29 | 9.2 | 2.61 | 438 | 0.094 to 0.207 |
+| ss_cold | 49.5 | 575 | 238 | 490 | 52 | 16.8 | 0.22 | 8.1 | 2.63 | 469 | 0.095 to 0.205 |
+| ss_hot | 48.7 | 567 | 193 | 358 | 54 | 29.4 | 0.65 | 11.4 | 2.58 | 363 | 0.099 to 0.211 |
+| ff_cold | 50.4 | 590 | 241 | 529 | 54 | 16.1 | 0.19 | 7.9 | 2.66 | 497 | 0.090 to 0.202 |
+| ff_hot | 49.6 | 580 | 197 | 388 | 57 | 28.0 | 0.55 | 11.1 | 2.59 | 387 | 0.095 to 0.209 |
