@@ -20,30 +20,38 @@ class SimulationError(RuntimeError):
 
 def run(deck_text, name="deck", keep=None, runs=None):
     """Run one deck in a fresh folder with one thread; return its standard output."""
+    base = pathlib.Path(runs or os.environ.get("SIZING_RUNS", tempfile.gettempdir()))
+    base.mkdir(parents=True, exist_ok=True)
+    folder = pathlib.Path(tempfile.mkdtemp(prefix=f"{name}-", dir=base))
+    output = run_in(folder, deck_text, name)
+    if not keep:
+        shutil.rmtree(folder, ignore_errors=True)
+    return output
+
+
+def run_in(folder, deck_text, name="deck", timeout=600):
+    """Run one deck with one thread in the given folder, which keeps its files; return its standard output."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     init = KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise SimulationError(f"the kit's .spiceinit is missing: {init}")
 
-    # one run folder per deck
-    base = pathlib.Path(runs or os.environ.get("SIZING_RUNS", tempfile.gettempdir()))
-    base.mkdir(parents=True, exist_ok=True)
-    folder = pathlib.Path(tempfile.mkdtemp(prefix=f"{name}-", dir=base))
+    # write the deck beside a one-thread .spiceinit
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
     (folder / f"{name}.cir").write_text(deck_text)
 
     # run in batch mode
     environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=timeout)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
     lowered = output.lower()
     if done.returncode != 0 or any(word in lowered for word in FAILURES):
         raise SimulationError(f"ngspice failed on {name} in {folder}\n{output[-3000:]}")
-    if not keep:
-        shutil.rmtree(folder, ignore_errors=True)
     return done.stdout
 
 

@@ -4,7 +4,6 @@ import concurrent.futures
 import os
 import pathlib
 import string
-import subprocess
 import sys
 
 import numpy as np
@@ -59,18 +58,7 @@ def supplies():
 def run(deck_text, name):
     """Run one deck with one thread in its own folder under RUNS; return the folder and the output."""
     folder = RUNS / name
-    folder.mkdir(parents=True, exist_ok=True)
-    init = spice.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
-    (folder / "deck.cir").write_text(deck_text)
-    environment = dict(os.environ, PDK_ROOT=spice.PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=1200)
-    output = done.stdout + done.stderr
-    (folder / "deck.out").write_text(output)
-    if done.returncode != 0 or any(word in output.lower() for word in spice.FAILURES):
-        raise spice.SimulationError(f"ngspice failed on {name} in {folder}\n{output[-2000:]}")
-    return folder, done.stdout
+    return folder, spice.run_in(folder, deck_text, "deck", timeout=1200)
 
 
 def devices(text):

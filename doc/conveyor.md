@@ -206,7 +206,7 @@ The variants run (`variants.py`) changes one thing at a time from the sized cell
 
 ## Limits
 
-- The gain margin with X unloaded is 5.3 dB to 8.2 dB. It holds at every corner with 60 fF more at X, and the section's step settles, but layout capacitance at NA and at the gates lowers it further, so the extracted cell must be run through the stability and section runs again.
+- The gain margin with X unloaded is 6.0 dB (ff_hot) to 8.3 dB (ss_cold), and 5.1 dB at ff_hot with 60 fF more at X (stability run on the cell with 6 uA replica branches). It stays positive at every corner with 60 fF more at X, and the section's step settles, but layout capacitance at NA and at the gates lowers it further, so the extracted cell must be run through the stability and section runs again.
 - The alpha row keeps 12 % margin on the schematic. Every 50 fF at X costs about 0.5 %, so X's wiring to R_M must stay short.
 - R_x at 6 MHz is 39.07 ohm at ss_hot, 10 % below the sizing's 43.41 ohm, and the hand model reads it 25 % low.
 - The hand model overestimates the output pair's quiescent current by 16 % to 27 %, so the package leaves about 29 uA of the current budget unused at ff_cold.
