@@ -6,7 +6,7 @@ export PATH := /root/.cargo/bin:$(PATH)
 
 AMMLAY := target/release/ammlay
 PYTHON := .venv/bin/python
-CONFIGS := tiles sizes allpass conveyor
+CONFIGS := tiles sizes allpass conveyor wbuffer
 SOURCES := $(shell find ammlay -name '*.rs') ammlay/Cargo.toml Cargo.toml Cargo.lock
 
 .PHONY: all setup configs build lef test signoff bench-gen sizing sizing-check clean

@@ -24,12 +24,12 @@ First review
      - The diamond W buffer's substrate-bulk NMOS followers give gamma of about 0.85, so B2_min fails above f0.
      - serious
      - Class-AB followers inside an error-amplifier loop, gamma >= 0.95 to 18 MHz.
-     - Not written yet. A W buffer gain bench at five corners and the ac bench (B2).
+     - Partly. On the W buffer's schematic, the rows ``gamma_min`` (\|OUT/ZN\| at least 0.95 to 18 MHz) and ``gamma_max`` (at most 1.05 to 100 MHz), each with no load and with 5 pF, of ``signoff/wbuffer.toml`` at the five corners, in CI. The section's ac bench (B2) is not built yet.
    * - 3
      - A translinear replica bias runs the output pair far below its design current, so \|Z\| at OUT misses B4.
      - serious
      - A bias loop senses the output devices, and the pair is sized for B4 at ss cold by simulation.
-     - Not written yet. The zout bench (B4) and the output-pair fault.
+     - Partly. The buffer's stack diode XDN has its source within about 10 mV of OUT, so it sees the output NMOS's body bias, and the rows ``zout`` (\|Zout\| at most 80 ohm to 10 MHz) and ``iq`` of ``signoff/wbuffer.toml`` hold the output pair's current at the five corners, in CI. The section's zout bench (B4) and the output-pair fault are not built yet.
    * - 4
      - The Zn copies and the XN output pair run at different drain voltages, which gives about 20 mV of systematic offset.
      - serious
@@ -54,7 +54,7 @@ First review
      - The W buffer's current spreads with the corners, about 2.3 times from ss cold to ff hot.
      - minor
      - The buffer is budgeted at ff hot (460 uA for the output pair).
-     - Not written yet. The idd bench (B5) at ff hot.
+     - Partly. The row ``iq`` (at most 540 uA with its reference) of ``signoff/wbuffer.toml`` at the five corners, in CI; its worst corner is ff cold (485 uA). The section's idd bench (B5) is not built yet.
    * - 9
      - The kit's DRC deck takes about 10 s per tile on 2 cores, not 5 s.
      - minor

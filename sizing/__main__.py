@@ -11,6 +11,7 @@ import tempfile
 from . import conveyor as conveyor_sizing
 from . import design as sizing_design
 from . import device, equation, f0, network, spice, writer
+from . import wbuffer as buffer_sizing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -134,7 +135,12 @@ def conveyor_items(conveyor):
             for met, text in conveyor_sizing.findings(conveyor)]
 
 
-def verdicts(design, results, committed_root, fresh_root, pending, conveyor=None):
+def buffer_items(buffer):
+    return [Item("met" if met else "FAIL", f"W buffer hand model: {text}")
+            for met, text in buffer_sizing.findings(buffer)]
+
+
+def verdicts(design, results, committed_root, fresh_root, pending, conveyor=None, buffer=None):
     items = [
         compare(committed_root, fresh_root, writer.SIZES),
         compare(committed_root, fresh_root, writer.CELL),
@@ -142,11 +148,15 @@ def verdicts(design, results, committed_root, fresh_root, pending, conveyor=None
     ]
     if conveyor is not None:
         items.append(compare(committed_root, fresh_root, writer.CONVEYOR_CELL))
+    if buffer is not None:
+        items.append(compare(committed_root, fresh_root, writer.WBUFFER_CELL))
     items += f0_items(results)
     items += margin_items(design)
     items.append(equation_item(design.agreement, pending))
     if conveyor is not None:
         items += conveyor_items(conveyor)
+    if buffer is not None:
+        items += buffer_items(buffer)
     return items
 
 
@@ -160,7 +170,8 @@ def report(items, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sizing", description="Size the tuning network and the conveyor.")
+    parser = argparse.ArgumentParser(prog="python -m sizing",
+                                     description="Size the tuning network, the conveyor and the W buffer.")
     parser.add_argument("command", choices=("write", "check"))
     arguments = parser.parse_args(argv)
 
@@ -169,21 +180,23 @@ def main(argv=None):
         design = sizing_design.build()
         results = evaluate(design)
         conveyor = conveyor_sizing.build(design.targets["r_x_6mhz_max_ohm"].value)
+        buffer = buffer_sizing.build(design.targets["gamma_min"].value)
         facts = run_facts()
 
         # write the files in place
         if arguments.command == "write":
-            for path in writer.write(design, results, ROOT, facts, conveyor):
+            for path in writer.write(design, results, ROOT, facts, conveyor, buffer):
                 print(f"sizing: wrote {path.relative_to(ROOT)}")
             items = f0_items(results) + margin_items(design)
             items.append(equation_item(design.agreement))
             items += conveyor_items(conveyor)
+            items += buffer_items(buffer)
             return report(items, "write")
 
         # compare with a fresh copy
         with tempfile.TemporaryDirectory(prefix="sizing-check-") as folder:
-            writer.write(design, results, folder, facts, conveyor)
-            return report(verdicts(design, results, ROOT, folder, pending_rows(), conveyor), "check")
+            writer.write(design, results, folder, facts, conveyor, buffer)
+            return report(verdicts(design, results, ROOT, folder, pending_rows(), conveyor, buffer), "check")
     except (spice.SimulationError, sizing_design.DesignError, equation.EquationError, f0.MeasurementError,
             OSError, ValueError) as error:
         print(f"FAIL   sizing {arguments.command} cannot run: {error}")

@@ -56,7 +56,7 @@ def test_stage_hand_calculation():
     print("conveyor: R_x, DC gain error, lag and the Cc window of a made-up stage")
     stage = conveyor.Stage(gm_input=400e-6, gm1=250e-6, gate_p_f=80e-15, gate_n_f=40e-15, follow=0.5,
                            gm_p=300e-6, gm_n=400e-6, r_gate=5e6, x_f=60e-15)
-    assert stage.gate_f == pytest.approx(100e-15)
+    assert stage.gate_f * 1e15 == pytest.approx(100)
     assert stage.gm_out == pytest.approx(500e-6)
     # 2 pi 6 MHz x 100 fF / (250 uS x 500 uS) = 3.76991e-6 / 1.25e-7
     assert stage.r_x(6e6) == pytest.approx(30.1593, abs=1e-4)
@@ -68,12 +68,12 @@ def test_stage_hand_calculation():
     assert stage.unity_hz(1e3, 0.3e-12) == pytest.approx(79.5775e6, rel=1e-5)
     assert stage.lag_deg(18e6, 1e3, 0.3e-12) == pytest.approx(12.7450, abs=1e-3)
     # f_u = 18 MHz / tan(18 degrees) = 55.398 MHz, (125 uA/V / (2 pi 55.398 MHz) - 100 fF) / 0.5 = 518.26 fF
-    assert stage.cc_max_f(18e6, 1e3, 18.0) == pytest.approx(518.26e-15, rel=1e-4)
+    assert stage.cc_max_f(18e6, 1e3, 18.0) * 1e15 == pytest.approx(518.26, rel=1e-4)
     # 250 uS / (2 pi 400 MHz tan(40.5 degrees)) = 116.46 fF
-    assert stage.cc_min_f(400e6, 49.5) == pytest.approx(116.46e-15, rel=1e-4)
+    assert stage.cc_min_f(400e6, 49.5) * 1e15 == pytest.approx(116.46, rel=1e-4)
     # 2 pi 5 MHz x 3 kohm x (0.2 pF + 60 fF) = 2.4504 %, and 2.7 % leaves 0.22648 pF for Cc
     assert stage.alpha_error(5e6, 3e3, 0.2e-12) == pytest.approx(0.024504, rel=1e-4)
-    assert stage.cc_alpha_max_f(5e6, 3e3, 0.027) == pytest.approx(226.48e-15, rel=1e-4)
+    assert stage.cc_alpha_max_f(5e6, 3e3, 0.027) * 1e15 == pytest.approx(226.48, rel=1e-4)
 
 
 def test_gate_capacitances_hand_calculation():
@@ -88,9 +88,9 @@ def test_gate_capacitances_hand_calculation():
                (("outp", 20.0), ("outn", 10.0), ("pcas", 18.0), ("ncas", 4.0), ("fsn", 1.0), ("fsp", 2.0))}
     gate_p, gate_n = conveyor.gate_capacitances(points, devices)
     # GP: 2 x 20 x (2 + 0.5 x 0.5) + 18 x 1 + (1 x 4 + 2 x 4) / 2 = 90 + 18 + 6 fF
-    assert gate_p == pytest.approx(114e-15)
+    assert gate_p * 1e15 == pytest.approx(114)
     # GN: 2 x 10 x (1 + 0.5 x 1) + 4 x 1 + 6 = 30 + 4 + 6 fF
-    assert gate_n == pytest.approx(40e-15)
+    assert gate_n * 1e15 == pytest.approx(40)
 
 
 def test_gate_resistance_hand_calculation():
@@ -196,7 +196,7 @@ def test_probe_output_parses_and_a_missing_or_garbled_value_fails():
     assert found["input"].gm_per_a == pytest.approx(20.0)
     assert found["fold"].ratio == pytest.approx(0.95) and found["outn"].ratio == pytest.approx(0.84)
     assert found["fold"].vgs == pytest.approx(0.8) and found["fold"].vds == pytest.approx(0.5)
-    assert found["outp"].gate_f_per_um == pytest.approx(2e-15)
+    assert found["outp"].gate_f_per_um * 1e15 == pytest.approx(2)
 
     lines = text.splitlines()
     dropped = "\n".join(line for line in lines if not line.startswith("@n.xm3.nsg13_hv_nmos[gm]"))

@@ -212,3 +212,23 @@ The output pair takes the current left in the 650 uA budget less 10 % at the wor
 | ss_hot | 48.7 | 567 | 193 | 358 | 54 | 29.4 | 0.65 | 11.4 | 2.58 | 363 | 0.099 to 0.211 |
 | ff_cold | 50.4 | 590 | 241 | 529 | 54 | 16.1 | 0.19 | 7.9 | 2.66 | 497 | 0.090 to 0.202 |
 | ff_hot | 49.6 | 580 | 197 | 388 | 57 | 28.0 | 0.55 | 11.1 | 2.59 | 387 | 0.095 to 0.209 |
+
+## W buffer
+
+The package also sizes the W buffer, writes its devices to the [wbuffer] tables of sizing/sizes.toml and its schematic to cells/wbuffer.spice. It probes one device of each group with .op at every corner of the specification for gm/Id, gmb/Id, gds/Id, its capacitances per um and, against a diode twin, the current that its drain voltage adds. It evaluates these hand equations.
+
+- The follower pair runs at the stack current times the ratio, times exp((ln f_n/g_n + ln f_p/g_p)/(1/g_n + 1/g_p)), where f is what each follower's drain voltage adds at the stack diode's Vgs and g its gm/Id.
+- The pair's transconductance into GN is the gm of one input device, and T0 = gm R_GN A, with R_GN the mirror's, the feed's and the sink's output resistance parallel to the cascoded feedback side and A = (gm_n + gm_p)/G the follower pair's gain, G = gm_n + gmb_n + gds_n + gm_p + gds_p.
+- T(s) = T0 (1 + s/2p_m) / ((1 + s R_GN C_G)(1 + s/p_o)(1 + s/p_m)(1 + s/p_c)), where C_G is the whole gate capacitance with ZN held, p_m the mirror's pole, p_c the pole at the feedback cascode's source and p_o = G C_G/(C_G + C_gs) / (C_L + C_out) the follower pair's pole at OUT.
+- OUT/ZN = (T + F)/(1 + T), where F = s C_f A R_GN / ((1 + s R_GN C_G)(1 + s/p_o)) carries ZN onto the gates through the feedforward capacitor C_f.
+- |Zout| = |1/(G' (1 + T))| with ZN held and no load, where G' falls from G to G C_G/(C_G + C_gs) above the gates' pole, because OUT drives the gates through C_gs.
+
+The stack ratio is the largest that keeps the hand model's VDD current within 540 uA less 10 % at every corner, 41, because the output pole and |Zout| both improve with it. |Zout| alone would need a ratio of 24. The tail of 67 uA was chosen by simulation, and the hand model's gamma of 0.9495 needs 51 uA. The feedforward capacitor of 1.4 pF was chosen by simulation inside the hand model's window of 1.2 pF to 2.08 pF. The bridge of 0.2 pF between the follower gates was chosen by simulation, and the model holds GP to GN. The sizing fails when a figure below misses its row at any corner, except the largest gain, which the model reads 0.01 to 0.02 high. These are hand-model figures. The block's benches measure the same rows on the schematic.
+
+| Corner | Output (uA) | VDD (uA) | gm (uS) | G (mS) | A | C_G (fF) | T0 | f_u (MHz) | f_z (MHz) | p_o at 5 pF (MHz) | gamma min | gamma max | Lag at 5 MHz (deg) | |Zout| (ohm) | Phase margin (deg) | Overshoot (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 359.2 | 454 | 585 | 9.27 | 0.914 | 1616 | 258 | 52.7 | 66.5 | 207 | 0.9809 | 1.0437 | 1.12 | 27.9 | 68.2 | 6.3 |
+| ss_cold | 344.6 | 438 | 649 | 10.36 | 0.909 | 1757 | 275 | 53.4 | 67.1 | 236 | 0.9816 | 1.0274 | 1.08 | 24.1 | 70.2 | 4.9 |
+| ss_hot | 337.5 | 432 | 460 | 7.21 | 0.908 | 1756 | 195 | 37.8 | 47.5 | 167 | 0.9670 | 1.0257 | 1.53 | 47.5 | 70.7 | 4.9 |
+| ff_cold | 390.6 | 487 | 695 | 11.45 | 0.919 | 1477 | 298 | 68.9 | 87.8 | 245 | 0.9875 | 1.0600 | 0.89 | 18.2 | 65.8 | 7.6 |
+| ff_hot | 369.5 | 465 | 490 | 7.86 | 0.918 | 1476 | 214 | 48.5 | 61.9 | 171 | 0.9773 | 1.0585 | 1.27 | 36.7 | 66.3 | 7.6 |
