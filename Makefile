@@ -9,7 +9,7 @@ PYTHON := .venv/bin/python
 CONFIGS := tiles sizes allpass conveyor wbuffer
 SOURCES := $(shell find ammlay -name '*.rs') ammlay/Cargo.toml Cargo.toml Cargo.lock
 
-.PHONY: all setup configs build lef test signoff bench-gen sizing sizing-check clean
+.PHONY: all setup configs build lef test ring-check signoff bench-gen sizing sizing-check clean
 
 all: signoff
 
@@ -25,10 +25,11 @@ configs:
 $(AMMLAY): .venv/setup.done $(SOURCES)
 	cargo build --release --locked
 
-# build the cells that the bench writer lists
+# build the cells that the bench writer lists, and the tuning resistor from the sizes file
 build: $(AMMLAY)
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set tiles --list) --out build/
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set sizes --list) --out build/sizes/
+	$(AMMLAY) build tuning_resistor --sizes sizing/sizes.toml --out build/
 
 # renew the committed abstracts after a layout change
 lef: build
@@ -36,7 +37,25 @@ lef: build
 
 test: .venv/setup.done
 	cargo test --release --locked
-	$(PYTHON) -m pytest -q ammlay/benches benches sizing
+	$(PYTHON) -m pytest -q ammlay/benches benches sizing scripts
+
+# check the guard rings and row end dummies of every built cell, each for the ring its name asks
+ring-check: .venv/setup.done
+	@cells=$$(ls build/gds/*.gds build/sizes/gds/*.gds 2>/dev/null); \
+	if [ -z "$$cells" ]; then echo "ring-check: no GDS under build/; run make build first"; exit 1; fi; \
+	none=; substrate=; nwell=; \
+	for gds in $$cells; do \
+	  case $$(basename $$gds .gds) in \
+	    tuning_resistor|nmos_*_ring) substrate="$$substrate $$gds" ;; \
+	    pmos_*_ring) nwell="$$nwell $$gds" ;; \
+	    *) none="$$none $$gds" ;; \
+	  esac; \
+	done; \
+	status=0; \
+	for ring in none substrate nwell; do \
+	  [ -z "$${!ring}" ] || $(PYTHON) scripts/ring_check.py --ring $$ring $${!ring} || status=1; \
+	done; \
+	exit $$status
 
 signoff: build
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

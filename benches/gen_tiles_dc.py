@@ -7,9 +7,10 @@ import sys
 
 DEFAULT = {"w": "2", "l": "0.5", "nf": "2"}
 BIAS = 1.65
-NAME = re.compile(r"^(nmos|pmos)_([0-9]+)x([0-9]+)((?:_(?:w|l|nf)[0-9p]+)*)$")
+NAME = re.compile(r"^(nmos|pmos)_([0-9]+)x([0-9]+)((?:_(?:w|l|nf)[0-9p]+)*)(_ring)?$")
 
 TILES = [f"{device}_{rows}x{columns}" for device in ("nmos", "pmos") for rows in range(1, 5) for columns in range(1, 5)]
+RING_TILES = [f"{name}_ring" for name in TILES]
 
 SIZES = [
     "w0p3_l0p45_nf1",
@@ -24,14 +25,14 @@ SIZES = [
 SIZED = [f"{device}_{array}_{size}" for size in SIZES for device in ("nmos", "pmos") for array in ("1x1", "3x2")]
 SIZED += ["pmos_1x1_w0p3_l0p4_nf1", "pmos_3x2_w0p3_l0p4_nf1"]
 
-SETS = {"tiles": TILES, "sizes": SIZED}
+SETS = {"tiles": TILES + RING_TILES, "sizes": SIZED}
 
 
 def parse(name):
     match = NAME.match(name)
     if not match:
-        raise ValueError(f"cell name '{name}' is not DEVICE_ROWSxCOLUMNS[_wW][_lL][_nfN]")
-    device, rows, columns, fields = match.groups()
+        raise ValueError(f"cell name '{name}' is not DEVICE_ROWSxCOLUMNS[_wW][_lL][_nfN][_ring]")
+    device, rows, columns, fields, _ = match.groups()
     size = dict(DEFAULT)
     for field in filter(None, fields.split("_")):
         key = "nf" if field.startswith("nf") else field[0]

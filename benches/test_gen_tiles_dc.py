@@ -16,7 +16,17 @@ def test_reads_sizes_from_names():
     assert gen_tiles_dc.parse("pmos_1x1_w0p3_l0p4_nf1") == ("pmos", 1, 1, {"w": "0.3", "l": "0.4", "nf": "1"})
 
 
-@pytest.mark.parametrize("name", ["nmos", "nmos_2y3", "bjt_1x1", "nmos_1x1_q3", "nmos_1x1_w", ""])
+def test_reads_ring_tiles_as_their_plain_tiles():
+    print("reading ring tile names")
+    assert gen_tiles_dc.parse("nmos_2x3_ring") == gen_tiles_dc.parse("nmos_2x3")
+    assert gen_tiles_dc.parse("pmos_1x1_w0p3_l0p4_nf1_ring") == gen_tiles_dc.parse("pmos_1x1_w0p3_l0p4_nf1")
+    assert len(gen_tiles_dc.RING_TILES) == 32 and gen_tiles_dc.RING_TILES[-1] == "pmos_4x4_ring"
+
+
+@pytest.mark.parametrize(
+    "name",
+    ["nmos", "nmos_2y3", "bjt_1x1", "nmos_1x1_q3", "nmos_1x1_w", "", "nmos_1x1_rings", "nmos_1x1_ring_w2", "nmos_1x1_ring_ring"],
+)
 def test_refuses_garbled_names(name):
     with pytest.raises(ValueError):
         gen_tiles_dc.parse(name)

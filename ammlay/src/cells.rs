@@ -5,8 +5,10 @@ use crate::netlist;
 use crate::placement::Cell;
 use crate::primitives::unit_mos::UnitMos;
 use crate::reference::{self, ArrayRequest};
+use crate::sizes;
 use crate::tech::{self, Device};
-use crate::tiler::MosArray;
+use crate::tiler::{MosArray, Plan};
+use crate::tuning_resistor;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -17,11 +19,13 @@ pub struct Options {
     pub w: Nm,
     pub l: Nm,
     pub fingers: u32,
+    /// the sizing package's sizes file, which the tuning resistor takes its device from
+    pub sizes: PathBuf,
 }
 
 impl Default for Options {
     fn default() -> Self {
-        Options { kit: tech::KIT.to_string(), w: 2000, l: 500, fingers: 2 }
+        Options { kit: tech::KIT.to_string(), w: 2000, l: 500, fingers: 2, sizes: PathBuf::from(sizes::DEFAULT_PATH) }
     }
 }
 
@@ -36,6 +40,7 @@ impl Options {
                     .parse()
                     .map_err(|_| format!("--fingers: '{value}' is not a whole number"))?
             }
+            "sizes" => self.sizes = PathBuf::from(value),
             _ => return Err(format!("unknown option --{key}")),
         }
         Ok(())
@@ -51,11 +56,13 @@ pub struct CellName {
     pub w: Option<Nm>,
     pub l: Option<Nm>,
     pub fingers: Option<u32>,
+    /// a guard ring around the array
+    pub ring: bool,
 }
 
-/// Reads a cell name such as nmos_2x3 or nmos_2x3_w12_l0p5_nf4 ('p' is the decimal point).
+/// Reads a cell name such as nmos_2x3, nmos_2x3_w12_l0p5_nf4 ('p' is the decimal point) or nmos_2x3_ring.
 pub fn parse_name(name: &str) -> Result<CellName, String> {
-    let form = "DEVICE_ROWSxCOLUMNS[_wW][_lL][_nfN], such as nmos_2x3 or pmos_1x2_w4_l0p5_nf2";
+    let form = "DEVICE_ROWSxCOLUMNS[_wW][_lL][_nfN][_ring], such as nmos_2x3, pmos_1x2_w4_l0p5_nf2 or nmos_2x3_ring";
     let mut fields = name.split('_');
     let device = fields.next().unwrap_or("");
     let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
@@ -77,19 +84,27 @@ pub fn parse_name(name: &str) -> Result<CellName, String> {
         w: None,
         l: None,
         fingers: None,
+        ring: false,
     };
     for field in fields {
         let length = |text: &str| {
             parse_um(&text.replace('p', ".")).map_err(|e| format!("cell '{name}': {e}"))
         };
-        if let Some(text) = field.strip_prefix("nf") {
+        if field == "ring" {
+            if parsed.ring {
+                return Err(format!("cell '{name}': the field 'ring' is given twice"));
+            }
+            parsed.ring = true;
+        } else if parsed.ring {
+            return Err(format!("cell '{name}': the field '{field}' follows 'ring', which comes last; the form is {form}"));
+        } else if let Some(text) = field.strip_prefix("nf") {
             parsed.fingers = Some(count(text)?);
         } else if let Some(text) = field.strip_prefix('w') {
             parsed.w = Some(length(text)?);
         } else if let Some(text) = field.strip_prefix('l') {
             parsed.l = Some(length(text)?);
         } else {
-            return Err(format!("cell '{name}': field '{field}' is not wW, lL or nfN; the form is {form}"));
+            return Err(format!("cell '{name}': field '{field}' is not wW, lL, nfN or ring; the form is {form}"));
         }
     }
     Ok(parsed)
@@ -104,6 +119,9 @@ pub struct Built {
 
 pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     tech::check_kit(&options.kit).map_err(|e| e.to_string())?;
+    if name == tuning_resistor::NAME {
+        return build_tuning_resistor(options);
+    }
     let parsed = parse_name(name)?;
     let (device, rows, columns) = (parsed.device, parsed.rows, parsed.columns);
     let w = parsed.w.unwrap_or(options.w);
@@ -111,7 +129,8 @@ pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     let fingers = parsed.fingers.unwrap_or(options.fingers);
     let unit = UnitMos::new(device, w, l, fingers).map_err(|e| format!("cell '{name}': {e}"))?;
     let array = MosArray::new(unit, rows, columns).map_err(|e| format!("cell '{name}': {e}"))?;
-    let cell = array.build(name).map_err(|e| format!("cell '{name}': {e}"))?;
+    let plan = Plan { ring: parsed.ring, ..Plan::default() };
+    let cell = array.build_with(name, &plan).map_err(|e| format!("cell '{name}': {e}"))?;
     check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
 
     // hold the placement to the request
@@ -125,6 +144,20 @@ pub fn build(name: &str, options: &Options) -> Result<Built, String> {
         rows,
         columns,
     });
+    reference::compare(&spice, &expected)
+        .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
+    Ok(Built { cell, spice, expected })
+}
+
+/// Builds the tuning resistor from the device of the sizes file and holds it to the request-side netlist.
+fn build_tuning_resistor(options: &Options) -> Result<Built, String> {
+    let name = tuning_resistor::NAME;
+    let sizes = sizes::read(&options.sizes).map_err(|e| format!("cell '{name}': {e}"))?;
+    let cell = tuning_resistor::build(&sizes).map_err(|e| format!("cell '{name}': {e}"))?;
+    check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
+    let spice = netlist::write(&cell);
+    let unit = sizes.tuning_resistor;
+    let expected = reference::resistor_netlist(name, unit.w, unit.l, unit.fingers);
     reference::compare(&spice, &expected)
         .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
     Ok(Built { cell, spice, expected })
@@ -183,7 +216,7 @@ mod tests {
 
     #[test]
     fn reads_cell_names() {
-        let plain = |device, rows, columns| CellName { device, rows, columns, w: None, l: None, fingers: None };
+        let plain = |device, rows, columns| CellName { device, rows, columns, w: None, l: None, fingers: None, ring: false };
         assert_eq!(parse_name("nmos_2x3"), Ok(plain(Device::HvNmos, 2, 3)));
         assert_eq!(parse_name("pmos_4x1"), Ok(plain(Device::HvPmos, 4, 1)));
         let sized = parse_name("nmos_1x2_w12_l0p45_nf4").unwrap();
@@ -198,6 +231,43 @@ mod tests {
         assert_eq!(parse_name("nmos_99999x1").unwrap().rows, 99_999);
         assert!(parse_name("nmos_4294967296x1").unwrap_err().contains("too large"));
         assert!(parse_name("nmos_1x1_nf4294967297").unwrap_err().contains("too large"));
+    }
+
+    #[test]
+    fn reads_the_ring_field() {
+        let ringed = parse_name("nmos_2x3_ring").unwrap();
+        assert_eq!((ringed.device, ringed.rows, ringed.columns, ringed.ring), (Device::HvNmos, 2, 3, true));
+        let sized = parse_name("pmos_1x2_w4_l0p5_nf2_ring").unwrap();
+        assert_eq!((sized.w, sized.l, sized.fingers, sized.ring), (Some(4_000), Some(500), Some(2), true));
+        assert!(!parse_name("pmos_1x2_w4").unwrap().ring);
+        for (garbled, says) in [
+            ("nmos_2x3_rings", "field 'rings'"),
+            ("nmos_2x3_ring2", "field 'ring2'"),
+            ("nmos_2x3_Ring", "field 'Ring'"),
+            ("nmos_2x3_ring_ring", "given twice"),
+            ("nmos_2x3_ring_w4", "follows 'ring'"),
+            ("nmos_2x3__ring", "field ''"),
+            ("nmos_ring", "not ROWSxCOLUMNS"),
+            ("ring_2x3", "unknown device"),
+        ] {
+            let error = parse_name(garbled).unwrap_err();
+            println!("{garbled}: {error}");
+            assert!(error.contains(says), "{garbled}: {error}");
+        }
+    }
+
+    #[test]
+    fn builds_a_ring_tile_with_the_netlist_of_its_plain_tile() {
+        let options = Options::default();
+        for (plain, ringed) in [("nmos_2x3", "nmos_2x3_ring"), ("pmos_1x1_w0p3_l0p4_nf1", "pmos_1x1_w0p3_l0p4_nf1_ring")] {
+            println!("{ringed} against {plain}");
+            let plain_views = build(plain, &options).unwrap();
+            let ring_views = build(ringed, &options).unwrap();
+            assert_eq!(ring_views.spice, plain_views.spice.replace(plain, ringed));
+            assert_eq!(ring_views.cell.ports, plain_views.cell.ports);
+            assert_eq!(ring_views.cell.ties.len(), plain_views.cell.ties.len() + 4);
+        }
+        assert!(build("nmos_257x1_ring", &options).err().unwrap().contains("rows.max"));
     }
 
     #[test]

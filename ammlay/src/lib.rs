@@ -12,3 +12,4 @@ pub mod reference;
 pub mod sizes;
 pub mod tech;
 pub mod tiler;
+pub mod tuning_resistor;

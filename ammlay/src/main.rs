@@ -7,14 +7,16 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage:
-  ammlay build NAME... --out DIR [--kit KIT] [--w UM] [--l UM] [--fingers N]
+  ammlay build NAME... --out DIR [--kit KIT] [--w UM] [--l UM] [--fingers N] [--sizes FILE]
   ammlay rules
   ammlay sizes [FILE]
 
-NAME is DEVICE_ROWSxCOLUMNS, with DEVICE nmos (sg13_hv_nmos) or pmos (sg13_hv_pmos).
+NAME is DEVICE_ROWSxCOLUMNS, with DEVICE nmos (sg13_hv_nmos) or pmos (sg13_hv_pmos), and
+_ring at its end for an array inside its guard ring; or tuning_resistor, which takes its
+device from the sizes file (--sizes, default sizing/sizes.toml).
 W is the width of one unit over all its fingers; defaults: --w 2 --l 0.5 --fingers 2.
 sizes reads the sizing package's sizes file (default sizing/sizes.toml) and prints
-the tuning resistor's cell name, which `ammlay build` takes.";
+the tuning resistor's device as an array name, which `ammlay build` takes.";
 
 fn run(args: &[String]) -> Result<(), String> {
     match args.first().map(String::as_str) {

@@ -78,6 +78,25 @@ pub fn array_netlist(request: &ArrayRequest) -> String {
     text
 }
 
+/// Writes the tuning resistor that the request implies: XP to XN through one triode device gated by VC,
+/// between two shorted dummies, with the ports in the order of its schematic.
+pub fn resistor_netlist(name: &str, w: i64, l: i64, fingers: u32) -> String {
+    let size = format!(
+        "{} w={} l={} ng={}",
+        kit_model(Device::HvNmos),
+        spice_length(w),
+        spice_length(l),
+        fingers
+    );
+    let mut text = format!("* {name}: written by ammlay from the request alone\n");
+    text += &format!(".subckt {name} XP XN VC VSS\n");
+    text += &format!("XDL0 VSS VSS VSS VSS {size}\n");
+    text += &format!("XRM XP VC XN VSS {size}\n");
+    text += &format!("XDR0 VSS VSS VSS VSS {size}\n");
+    text += &format!(".ends {name}\n");
+    text
+}
+
 /// One subcircuit as the comparison sees it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Reading {
@@ -247,6 +266,36 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
                 }
             }
         }
+    }
+
+    const RESISTOR: &str = "* tuning_resistor
+.subckt tuning_resistor XP XN VC VSS
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
+XRM XP VC XN VSS sg13_hv_nmos w=11u l=2u ng=2
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
+.ends tuning_resistor
+";
+
+    #[test]
+    fn writes_a_hand_written_resistor_netlist() {
+        let written = resistor_netlist("tuning_resistor", 11_000, 2_000, 2);
+        assert_eq!(written.lines().skip(1).collect::<Vec<_>>(), RESISTOR.lines().skip(1).collect::<Vec<_>>());
+    }
+
+    #[test]
+    fn finds_a_resistor_with_exchanged_terminals() {
+        let sizes = crate::sizes::Sizes {
+            tuning_resistor: UnitMos::new(Device::HvNmos, 11_000, 2_000, 2).unwrap(),
+            capacitor_af: 10_000_000,
+        };
+        let mut cell = crate::tuning_resistor::build(&sizes).unwrap();
+        assert_eq!(compare(&netlist::write(&cell), RESISTOR), Ok(()));
+        let unit = cell.devices.iter_mut().find(|d| d.drain == "XP").unwrap();
+        std::mem::swap(&mut unit.drain, &mut unit.gate);
+        let error = compare(&netlist::write(&cell), RESISTOR).unwrap_err();
+        assert_eq!(error.len(), 2, "{error:?}");
+        cell.ports.swap(0, 1);
+        assert!(compare(&netlist::write(&cell), RESISTOR).unwrap_err().iter().any(|e| e.starts_with("ports")));
     }
 
     #[test]

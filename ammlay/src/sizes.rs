@@ -33,7 +33,10 @@ pub fn read(path: &Path) -> Result<Sizes, String> {
 
 /// Parses the text of a sizes file.
 pub fn parse(text: &str) -> Result<Sizes, String> {
-    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| format!("not TOML: {}", e.message()))?;
+    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| {
+        let message: Vec<&str> = e.message().split_whitespace().collect();
+        format!("not TOML: {}", message.join(" "))
+    })?;
 
     // read the tuning resistor
     let resistor = section(&table, "tuning_resistor")?;

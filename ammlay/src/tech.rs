@@ -62,9 +62,11 @@ macro_rules! rule {
 
 rule!(NW_C1, "NW.c1", "5.1 NWell", Enclosure, 620, "NWell enclosure of P+Activ inside ThickGateOx");
 rule!(NW_E1, "NW.e1", "5.1 NWell", Enclosure, 620, "NWell enclosure of NWell tie inside ThickGateOx");
+rule!(NW_F1, "NW.f1", "5.1 NWell", Space, 620, "NWell space to substrate tie in P+Activ inside ThickGateOx");
 rule!(ACT_A, "Act.a", "5.5 Activ", Width, 150, "Activ width");
 rule!(ACT_B, "Act.b", "5.5 Activ", Space, 210, "Activ space");
 rule!(ACT_C, "Act.c", "5.5 Activ", Extension, 230, "Activ drain/source extension");
+rule!(ACT_E, "Act.e", "5.5 Activ", Area, 150_000, "Activ enclosed area");
 rule!(TGO_A, "TGO.a", "5.7 ThickGateOxide", Extension, 270, "ThickGateOx extension over Activ");
 rule!(TGO_C, "TGO.c", "5.7 ThickGateOxide", Extension, 340, "ThickGateOx extension over GatPoly over Activ");
 rule!(TGO_F, "TGO.f", "5.7 ThickGateOxide", Width, 860, "ThickGateOx width");
@@ -74,17 +76,22 @@ rule!(GAT_B, "Gat.b", "5.8 GatPoly", Space, 180, "GatPoly space");
 rule!(GAT_C, "Gat.c", "5.8 GatPoly", Extension, 180, "GatPoly extension over Activ (end cap)");
 rule!(GAT_D, "Gat.d", "5.8 GatPoly", Space, 70, "GatPoly space to Activ");
 rule!(PSD_A, "pSD.a", "5.10 pSD", Width, 310, "pSD width");
+rule!(PSD_B, "pSD.b", "5.10 pSD", Space, 310, "pSD space or notch");
 rule!(PSD_C, "pSD.c", "5.10 pSD", Enclosure, 180, "pSD enclosure of P+Activ in NWell");
 rule!(PSD_C1, "pSD.c1", "5.10 pSD", Enclosure, 30, "pSD enclosure of P+Activ in PWell");
+rule!(PSD_D, "pSD.d", "5.10 pSD", Space, 180, "pSD space to unrelated N+Activ in PWell");
 rule!(PSD_D1, "pSD.d1", "5.10 pSD", Space, 30, "pSD space to N+Activ in NWell");
 rule!(PSD_I1, "pSD.i1", "5.10 pSD", Enclosure, 400, "pSD enclosure of PFET gate inside ThickGateOx");
 rule!(PSD_J1, "pSD.j1", "5.10 pSD", Space, 400, "pSD space to NFET gate inside ThickGateOx");
+rule!(PSD_L, "pSD.l", "5.10 pSD", Area, 250_000, "pSD enclosed area");
 rule!(CNT_A, "Cnt.a", "5.14 Cont", Width, 160, "Cont width (exact)");
 rule!(CNT_B, "Cnt.b", "5.14 Cont", Space, 180, "Cont space");
 rule!(CNT_C, "Cnt.c", "5.14 Cont", Enclosure, 70, "Activ enclosure of Cont");
 rule!(CNT_D, "Cnt.d", "5.14 Cont", Enclosure, 70, "GatPoly enclosure of Cont");
 rule!(CNT_E, "Cnt.e", "5.14 Cont", Space, 140, "Cont on GatPoly space to Activ");
 rule!(CNT_F, "Cnt.f", "5.14 Cont", Space, 110, "Cont on Activ space to GatPoly");
+rule!(CNT_G1, "Cnt.g1", "5.14 Cont", Space, 90, "pSD space to Cont on nSD-Activ");
+rule!(CNT_G2, "Cnt.g2", "5.14 Cont", Enclosure, 90, "pSD overlap of Cont on pSD-Activ");
 rule!(M1_A, "M1.a", "5.16 Metal1", Width, 160, "Metal1 width");
 rule!(M1_B, "M1.b", "5.16 Metal1", Space, 180, "Metal1 space");
 rule!(M1_C1, "M1.c1", "5.16 Metal1", Enclosure, 50, "Metal1 endcap enclosure of Cont");
@@ -95,9 +102,9 @@ rule!(LU_B, "LU.b", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDi
 rule!(LU_D, "LU.d", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 6_000, "extension of tie Activ beyond Cont");
 
 pub const RULES: &[Rule] = &[
-    NW_C1, NW_E1, ACT_A, ACT_B, ACT_C, TGO_A, TGO_C, TGO_F, GAT_A3, GAT_A4, GAT_B, GAT_C, GAT_D,
-    PSD_A, PSD_C, PSD_C1, PSD_D1, PSD_I1, PSD_J1, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, M1_A,
-    M1_B, M1_C1, M1_D, M1_E, LU_A, LU_B, LU_D,
+    NW_C1, NW_E1, NW_F1, ACT_A, ACT_B, ACT_C, ACT_E, TGO_A, TGO_C, TGO_F, GAT_A3, GAT_A4, GAT_B,
+    GAT_C, GAT_D, PSD_A, PSD_B, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, PSD_L, CNT_A, CNT_B,
+    CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, CNT_G2, M1_A, M1_B, M1_C1, M1_D, M1_E, LU_A, LU_B, LU_D,
 ];
 
 // bound every request, so that no coordinate nears the 32-bit range of GDS

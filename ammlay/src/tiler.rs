@@ -3,6 +3,7 @@
 use crate::geometry::{Nm, Point, Rect};
 use crate::latchup::{self, LatchupError};
 use crate::placement::{Cell, Instance, Role};
+use crate::primitives::ring::{GuardRing, RingError, RingKind, Side};
 use crate::primitives::tie::{self, TIE_HEIGHT};
 use crate::primitives::unit_mos::{MosNets, SizeError, UnitMos, GATE_BAR};
 use crate::tech::*;
@@ -23,6 +24,8 @@ pub enum ArrayError {
     Unit(SizeError),
     TieOutOfReach { needed: Nm, rule: Rule },
     Latchup(LatchupError),
+    Ring(RingError),
+    Naming(String),
 }
 
 impl fmt::Display for ArrayError {
@@ -48,6 +51,8 @@ impl fmt::Display for ArrayError {
             ),
             ArrayError::Unit(error) => write!(f, "{error}"),
             ArrayError::Latchup(v) => write!(f, "{v}"),
+            ArrayError::Ring(error) => write!(f, "{error}"),
+            ArrayError::Naming(problem) => write!(f, "{problem}"),
         }
     }
 }
@@ -59,6 +64,23 @@ pub const SPINE_WIDTH: Nm = 260;
 pub const TIE_GAP: Nm = 300;
 /// ThickGateOx beyond the outermost diffusion: TGO.c with a margin of 60 nm.
 pub const OXIDE_MARGIN: Nm = TGO_C.value + 60;
+
+/// Nets of the units and the port order, when they are not the array's own D_r_c, G_r_c and S_r_c.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub enum Naming {
+    #[default]
+    Indexed,
+    /// one entry for each unit, row by row, and every net of them in port order
+    Named { units: Vec<MosNets>, ports: Vec<String> },
+}
+
+/// What an array holds beyond its units and dummies.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Plan {
+    /// a guard ring around the array: substrate for nmos, N-well for pmos
+    pub ring: bool,
+    pub naming: Naming,
+}
 
 impl MosArray {
     pub fn new(unit: UnitMos, rows: usize, columns: usize) -> Result<MosArray, ArrayError> {
@@ -88,6 +110,65 @@ impl MosArray {
 
     /// Lays out the array, its dummies, ties and wells, and checks the latch-up distance.
     pub fn build(&self, name: &str) -> Result<Cell, ArrayError> {
+        self.build_with(name, &Plan::default())
+    }
+
+    /// Nets of every unit, row by row, and the port order.
+    fn nets(&self, naming: &Naming) -> Result<(Vec<MosNets>, Vec<String>), ArrayError> {
+        let bulk = self.bulk_net();
+        match naming {
+            Naming::Indexed => {
+                let mut units = Vec::with_capacity(self.rows * self.columns);
+                let mut ports = Vec::with_capacity(3 * self.rows * self.columns + 1);
+                for r in 0..self.rows {
+                    for c in 0..self.columns {
+                        units.push(MosNets {
+                            drain: format!("D_{r}_{c}"),
+                            gate: format!("G_{r}_{c}"),
+                            source: format!("S_{r}_{c}"),
+                            bulk: bulk.into(),
+                        });
+                        for prefix in ["D", "G", "S"] {
+                            ports.push(format!("{prefix}_{r}_{c}"));
+                        }
+                    }
+                }
+                ports.push(bulk.to_string());
+                Ok((units, ports))
+            }
+            Naming::Named { units, ports } => {
+                let fail = |problem: String| Err(ArrayError::Naming(problem));
+                if units.len() != self.rows * self.columns {
+                    return fail(format!("{} units are named for a {}x{} array", units.len(), self.rows, self.columns));
+                }
+
+                // hold the ports to the nets of the units, each once
+                let mut nets: Vec<&str> = vec![bulk];
+                for unit in units {
+                    if unit.bulk != bulk {
+                        return fail(format!("a unit's bulk is {}, not the array's {bulk}", unit.bulk));
+                    }
+                    nets.extend([unit.drain.as_str(), unit.gate.as_str(), unit.source.as_str()]);
+                }
+                for (k, port) in ports.iter().enumerate() {
+                    if ports[..k].contains(port) {
+                        return fail(format!("port {port} is listed twice"));
+                    }
+                    if !nets.contains(&port.as_str()) {
+                        return fail(format!("port {port} is no net of the array"));
+                    }
+                }
+                if let Some(net) = nets.iter().find(|net| !ports.iter().any(|p| p == *net)) {
+                    return fail(format!("net {net} is no port"));
+                }
+                Ok((units.clone(), ports.clone()))
+            }
+        }
+    }
+
+    /// Lays out the array as `plan` asks, and checks the latch-up distance.
+    pub fn build_with(&self, name: &str, plan: &Plan) -> Result<Cell, ArrayError> {
+        let (unit_nets, ports) = self.nets(&plan.naming)?;
         let mut cell = Cell::new(name);
         let unit = self.unit;
         let wf = unit.finger_width();
@@ -126,8 +207,9 @@ impl MosArray {
         }
         let top = row_y[self.rows - 1] + unit.frame().y1;
 
+        let mut strip_metal = Vec::with_capacity(strips.len());
         for &strip_y in &strips {
-            tie::strip(&mut cell, strip_x0, strip_x1, strip_y, bulk, in_nwell);
+            strip_metal.push(tie::strip(&mut cell, strip_x0, strip_x1, strip_y, bulk, in_nwell));
         }
         for (x0, x1) in [spine_left, spine_right] {
             let spine = Rect::new(x0, 0, x1, top);
@@ -151,13 +233,7 @@ impl MosArray {
                     (format!("D{side}{r}"), nets)
                 } else {
                     let c = slot - 1;
-                    let nets = MosNets {
-                        drain: format!("D_{r}_{c}"),
-                        gate: format!("G_{r}_{c}"),
-                        source: format!("S_{r}_{c}"),
-                        bulk: bulk.into(),
-                    };
-                    (format!("U{r}_{c}"), nets)
+                    (format!("U{r}_{c}"), unit_nets[r * self.columns + c].clone())
                 };
                 let drawn = unit.draw(&name, &nets);
                 cell.absorb(&drawn, x0, y0);
@@ -194,6 +270,23 @@ impl MosArray {
             }
         }
 
+        // enclose in a ring joined in Metal1 to the strips and spines
+        if plan.ring {
+            let core = cell.bbox().expect("an array has shapes");
+            let ring = GuardRing::around(RingKind::for_device(unit.device), core).map_err(ArrayError::Ring)?;
+            ring.draw(&mut cell, bulk);
+            let (left, right) = (ring.metal(Side::Left), ring.metal(Side::Right));
+            let (bottom, top_side) = (ring.metal(Side::Bottom), ring.metal(Side::Top));
+            for metal in &strip_metal {
+                cell.rect(METAL1, Rect::new(left.x0, metal.y0, spine_left.1, metal.y1));
+                cell.rect(METAL1, Rect::new(spine_right.0, metal.y0, right.x1, metal.y1));
+            }
+            for (x0, x1) in [spine_left, spine_right] {
+                cell.rect(METAL1, Rect::new(x0, bottom.y0, x1, 0));
+                cell.rect(METAL1, Rect::new(x0, top, x1, top_side.y1));
+            }
+        }
+
         // cover with thick oxide and well
         let active = cell.bbox_on(ACTIV).expect("an array has diffusion");
         cell.rect(THICKGATEOX, active.grow(OXIDE_MARGIN));
@@ -205,15 +298,7 @@ impl MosArray {
         let frame = cell.bbox().expect("an array has shapes");
         cell.translate(-frame.x0, -frame.y0);
 
-        // order the ports
-        for r in 0..self.rows {
-            for c in 0..self.columns {
-                for prefix in ["D", "G", "S"] {
-                    cell.ports.push(format!("{prefix}_{r}_{c}"));
-                }
-            }
-        }
-        cell.ports.push(bulk.to_string());
+        cell.ports = ports;
 
         latchup::check(&cell.shapes, unit.device).map_err(ArrayError::Latchup)?;
         Ok(cell)

@@ -183,3 +183,33 @@ fn refuses_a_missing_sizes_file() {
     assert!(!ok);
     assert!(stderr.starts_with("ammlay: error: ") && stderr.contains("no_such_sizes.toml"), "{stderr}");
 }
+
+#[test]
+fn builds_the_tuning_resistor_cell_with_its_sizes_file() {
+    let file = Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/sizes.toml");
+    builds("tuning_resistor_cell", &["tuning_resistor", "--sizes", file.to_str().unwrap()]);
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("tuning_resistor_cell");
+    for view in ["gds/tuning_resistor.gds", "netlist/tuning_resistor.spice", "lef/tuning_resistor.lef"] {
+        assert!(out.join(view).metadata().unwrap().len() > 0, "{view}");
+    }
+    let netlist = std::fs::read_to_string(out.join("netlist/tuning_resistor.spice")).unwrap();
+    assert!(netlist.contains(".subckt tuning_resistor XP XN VC VSS\n"), "{netlist}");
+}
+
+#[test]
+fn refuses_the_tuning_resistor_without_a_good_sizes_file() {
+    refuses("tuning_resistor_no_sizes", &["tuning_resistor", "--sizes", "no_such_sizes.toml"], "no_such_sizes.toml");
+    let garbled = scratch("garbled_sizes").with_extension("toml");
+    std::fs::write(&garbled, "[tuning_resistor\nw_um = 11.0\n").unwrap();
+    refuses("tuning_resistor_garbled", &["tuning_resistor", "--sizes", garbled.to_str().unwrap()], "not TOML");
+    refuses("tuning_resistor_no_value", &["tuning_resistor", "--sizes"], "needs a value");
+    refuses("tuning_resistor_with_arrays", &["nmos_1x1_ring", "tuning_resistor", "--sizes", "no_such_sizes.toml"], "no_such_sizes.toml");
+}
+
+#[test]
+fn builds_ring_tiles_and_refuses_garbled_ring_names() {
+    builds("ring_tiles", &["nmos_2x3_ring", "pmos_1x1_w0p3_l0p4_nf1_ring"]);
+    refuses("ring_twice", &["nmos_2x3_ring_ring"], "given twice");
+    refuses("ring_misspelt", &["pmos_1x1_rings"], "field 'rings'");
+    refuses("ring_not_last", &["pmos_1x1_ring_w4"], "follows 'ring'");
+}

@@ -142,6 +142,18 @@ fn goldens_match_both_netlists() {
 }
 
 #[test]
+fn ring_tiles_match_the_goldens_of_their_plain_tiles() {
+    for name in GOLDEN {
+        let ringed = format!("{name}_ring");
+        println!("golden {name} as {ringed}");
+        let golden = read_case(name).replace(name, &ringed);
+        let built = build(&ringed, &Options::default()).unwrap_or_else(|e| panic!("{ringed}: {e}"));
+        assert_eq!(built.spice, golden, "{ringed}: netlister");
+        assert_eq!(without_comments(&built.expected), without_comments(&golden), "{ringed}: request");
+    }
+}
+
+#[test]
 fn goldens_use_the_kit_models_and_parameters() {
     let kit = load_library(&kit_library()).unwrap();
     for name in GOLDEN {

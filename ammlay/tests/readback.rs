@@ -24,6 +24,16 @@ const NW_C1: i64 = 620;
 const NW_E1: i64 = 620;
 const PSD_C1: i64 = 30;
 const PSD_D1: i64 = 30;
+const CNT_B: i64 = 180;
+
+/// Nets of a one-unit cell that names them itself, and its ports in order.
+#[derive(Clone, Copy, Debug)]
+struct Named {
+    drain: &'static str,
+    gate: &'static str,
+    source: &'static str,
+    ports: &'static [&'static str],
+}
 
 /// A requested array: device, size and unit, written out apart from the cell name.
 #[derive(Clone, Copy, Debug)]
@@ -35,6 +45,9 @@ struct Case {
     w: i64,
     l: i64,
     fingers: usize,
+    /// a guard ring of the bulk's kind around the array
+    ring: bool,
+    named: Option<Named>,
 }
 
 impl Case {
@@ -48,6 +61,9 @@ impl Case {
 
     /// Ports in subcircuit order: drain, gate and source of each unit by rows, then the bulk.
     fn ports(&self) -> Vec<String> {
+        if let Some(named) = self.named {
+            return named.ports.iter().map(|p| p.to_string()).collect();
+        }
         let mut ports = Vec::new();
         for r in 0..self.rows {
             for c in 0..self.columns {
@@ -59,8 +75,36 @@ impl Case {
     }
 }
 
+fn sizes_file() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/sizes.toml")
+}
+
+/// The tuning resistor as the sizes file asks for it, read here apart from the crate's reader.
+fn tuning_resistor() -> Case {
+    let path = sizes_file();
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let table: toml::Table = text.parse().unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let device = table["tuning_resistor"].as_table().expect("a [tuning_resistor] table");
+    assert_eq!(device["model"].as_str(), Some("sg13_hv_nmos"));
+    let nm = |key: &str| (device[key].as_float().unwrap_or_else(|| panic!("{key} is no float")) * 1000.0).round() as i64;
+    let named = Named { drain: "XP", gate: "VC", source: "XN", ports: &["XP", "XN", "VC", "VSS"] };
+    let fingers = device["fingers"].as_integer().expect("whole fingers") as usize;
+    Case {
+        name: "tuning_resistor",
+        pmos: false,
+        rows: 1,
+        columns: 1,
+        w: nm("w_um"),
+        l: nm("l_um"),
+        fingers,
+        ring: true,
+        named: Some(named),
+    }
+}
+
 fn cases() -> Vec<Case> {
-    let case = |name, pmos, rows, columns, w, l, fingers| Case { name, pmos, rows, columns, w, l, fingers };
+    let case = |name, pmos, rows, columns, w, l, fingers| Case { name, pmos, rows, columns, w, l, fingers, ring: false, named: None };
+    let ringed = |name, pmos, rows, columns, w, l, fingers| Case { ring: true, ..case(name, pmos, rows, columns, w, l, fingers) };
     vec![
         case("nmos_1x1", false, 1, 1, 2000, 500, 2),
         case("nmos_2x3", false, 2, 3, 2000, 500, 2),
@@ -74,6 +118,15 @@ fn cases() -> Vec<Case> {
         case("nmos_3x2_w0p3_l0p45_nf1", false, 3, 2, 300, 450, 1),
         case("pmos_3x2_w0p3_l0p45_nf1", true, 3, 2, 300, 450, 1),
         case("pmos_2x2_w0p3_l0p4_nf1", true, 2, 2, 300, 400, 1),
+        ringed("nmos_1x1_ring", false, 1, 1, 2000, 500, 2),
+        ringed("nmos_2x3_ring", false, 2, 3, 2000, 500, 2),
+        ringed("nmos_4x4_ring", false, 4, 4, 2000, 500, 2),
+        ringed("pmos_1x1_ring", true, 1, 1, 2000, 500, 2),
+        ringed("pmos_2x3_ring", true, 2, 3, 2000, 500, 2),
+        ringed("pmos_4x4_ring", true, 4, 4, 2000, 500, 2),
+        ringed("nmos_3x2_w36_l0p5_nf4_ring", false, 3, 2, 36_000, 500, 4),
+        ringed("pmos_3x2_w0p3_l0p4_nf1_ring", true, 3, 2, 300, 400, 1),
+        tuning_resistor(),
     ]
 }
 
@@ -240,7 +293,8 @@ fn scratch(test: &str) -> PathBuf {
 
 /// Builds the cell through the library, writes its GDS and reads the file back.
 fn written(case: &Case, dir: &Path) -> (ammlay::placement::Cell, Layout) {
-    let cell = build(case.name, &Options::default()).unwrap_or_else(|e| panic!("{e}")).cell;
+    let options = Options { sizes: sizes_file(), ..Options::default() };
+    let cell = build(case.name, &options).unwrap_or_else(|e| panic!("{e}")).cell;
     let path = dir.join(format!("{}.gds", case.name));
     ammlay::gds::save(&cell, &path).unwrap();
     let layout = read_gds(&path).unwrap_or_else(|e| panic!("{e}"));
@@ -428,6 +482,15 @@ impl Connectivity {
 /// Terminals that a label's metal must reach, from the request alone.
 fn expected_terminals(net: &Connectivity, case: &Case, text: &str) -> Result<BTreeSet<Terminal>, String> {
     let rows = &net.devices.rows;
+
+    // read a cell's own net names as the terminals of its one unit
+    let text = match case.named {
+        Some(named) if text == named.drain => "D_0_0",
+        Some(named) if text == named.gate => "G_0_0",
+        Some(named) if text == named.source => "S_0_0",
+        Some(_) if text != case.bulk() => return Err(format!("label '{text}' names no port of this cell")),
+        _ => text,
+    };
     if text == case.bulk() {
         let mut expected: BTreeSet<Terminal> = (0..net.devices.ties.len()).map(Terminal::Tie).collect();
         for row in rows {
@@ -589,6 +652,247 @@ fn check_oxide_and_well(layout: &Layout, case: &Case) -> Vec<String> {
     problems
 }
 
+/// Open space left by a set of rectangles, on a grid compressed to their edges, inside a frame around them.
+struct Plane {
+    xs: Vec<i64>,
+    ys: Vec<i64>,
+    covered: Vec<bool>,
+}
+
+impl Plane {
+    fn new(rects: &[Rect], frame: Rect) -> Plane {
+        let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).chain([frame.x0, frame.x1]).collect();
+        let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).chain([frame.y0, frame.y1]).collect();
+        xs.sort_unstable();
+        xs.dedup();
+        ys.sort_unstable();
+        ys.dedup();
+        let mut plane = Plane { covered: vec![false; (xs.len() - 1) * (ys.len() - 1)], xs, ys };
+        for r in rects {
+            let (i0, i1) = (plane.xs.binary_search(&r.x0).unwrap(), plane.xs.binary_search(&r.x1).unwrap());
+            let (j0, j1) = (plane.ys.binary_search(&r.y0).unwrap(), plane.ys.binary_search(&r.y1).unwrap());
+            for i in i0..i1 {
+                for j in j0..j1 {
+                    let k = plane.index(i, j);
+                    plane.covered[k] = true;
+                }
+            }
+        }
+        plane
+    }
+
+    fn index(&self, i: usize, j: usize) -> usize {
+        j * (self.xs.len() - 1) + i
+    }
+
+    fn cell(&self, i: usize, j: usize) -> Rect {
+        Rect::new(self.xs[i], self.ys[j], self.xs[i + 1], self.ys[j + 1])
+    }
+
+    /// Open cells reached from `start` through open cells that share an edge or only a corner.
+    fn flood(&self, start: &[(usize, usize)]) -> Vec<bool> {
+        let (columns, rows) = (self.xs.len() - 1, self.ys.len() - 1);
+        let mut reached = vec![false; columns * rows];
+        let mut stack: Vec<(usize, usize)> = start.iter().copied().filter(|&(i, j)| !self.covered[self.index(i, j)]).collect();
+        while let Some((i, j)) = stack.pop() {
+            let k = self.index(i, j);
+            if reached[k] {
+                continue;
+            }
+            reached[k] = true;
+            for di in -1i64..=1 {
+                for dj in -1i64..=1 {
+                    let (ni, nj) = (i as i64 + di, j as i64 + dj);
+                    if ni < 0 || nj < 0 || ni >= columns as i64 || nj >= rows as i64 {
+                        continue;
+                    }
+                    let (ni, nj) = (ni as usize, nj as usize);
+                    if !self.covered[self.index(ni, nj)] && !reached[self.index(ni, nj)] {
+                        stack.push((ni, nj));
+                    }
+                }
+            }
+        }
+        reached
+    }
+}
+
+fn bbox_of(rects: &[Rect]) -> Option<Rect> {
+    rects.iter().copied().reduce(|a, b| Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1)))
+}
+
+/// The hole of a closed loop of `rects` around every rectangle of `inside`, or why there is none.
+fn hole_around(rects: &[Rect], inside: &[Rect]) -> Result<Rect, String> {
+    let all: Vec<Rect> = rects.iter().chain(inside).copied().collect();
+    let frame = bbox_of(&all).ok_or("nothing to enclose")?.grow(1000);
+    let plane = Plane::new(rects, frame);
+    let (columns, rows) = (plane.xs.len() - 1, plane.ys.len() - 1);
+
+    // flood the outside from the frame's border
+    let mut border = Vec::new();
+    for i in 0..columns {
+        border.extend([(i, 0), (i, rows - 1)]);
+    }
+    for j in 0..rows {
+        border.extend([(0, j), (columns - 1, j)]);
+    }
+    let outside = plane.flood(&border);
+
+    // find the cells of what must lie inside
+    let mut start = Vec::new();
+    for target in inside {
+        for i in 0..columns {
+            for j in 0..rows {
+                let cell = plane.cell(i, j);
+                if !cell.overlaps(target) {
+                    continue;
+                }
+                if plane.covered[plane.index(i, j)] {
+                    return Err(format!("{target:?} lies under the ring at {cell:?}"));
+                }
+                if outside[plane.index(i, j)] {
+                    return Err(format!("the ring does not close around {target:?}: open space at {cell:?} reaches the outside"));
+                }
+                start.push((i, j));
+            }
+        }
+    }
+
+    // take the box of the open space that holds them
+    let hole = plane.flood(&start);
+    let cells: Vec<Rect> = (0..columns)
+        .flat_map(|i| (0..rows).map(move |j| (i, j)))
+        .filter(|&(i, j)| hole[plane.index(i, j)])
+        .map(|(i, j)| plane.cell(i, j))
+        .collect();
+    bbox_of(&cells).ok_or_else(|| "no open space inside the ring".to_string())
+}
+
+/// The four bands of a ring between its outer box and its hole: bottom, right, top and left.
+fn bands(outer: &Rect, hole: &Rect) -> [(&'static str, Rect, bool); 4] {
+    [
+        ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, hole.y0), true),
+        ("right", Rect::new(hole.x1, hole.y0, outer.x1, hole.y1), false),
+        ("top", Rect::new(outer.x0, hole.y1, outer.x1, outer.y1), true),
+        ("left", Rect::new(outer.x0, hole.y0, hole.x0, hole.y1), false),
+    ]
+}
+
+/// Longest stretch along a band that no contact of the band spans.
+fn longest_gap(band: &Rect, horizontal: bool, contacts: &[Rect]) -> i64 {
+    let (start, end) = if horizontal { (band.x0, band.x1) } else { (band.y0, band.y1) };
+    let mut spans: Vec<(i64, i64)> = contacts.iter().map(|c| if horizontal { (c.x0, c.x1) } else { (c.y0, c.y1) }).collect();
+    spans.sort_unstable();
+    let (mut cursor, mut gap) = (start, 0);
+    for (a, b) in spans {
+        gap = gap.max(a - cursor);
+        cursor = cursor.max(b);
+    }
+    gap.max(end - cursor)
+}
+
+/// Holds a ring cell to its guard ring: a closed loop of tie diffusion on the bulk's implant and well around
+/// every device, with contacts along every side, a closed loop of Metal1 over it and the bulk's label on it.
+/// A cell without a ring must have no tie diffusion that closes around its devices.
+fn check_ring(layout: &Layout, case: &Case) -> Vec<String> {
+    let devices = find_devices(layout);
+    let poly = layout.on(GATPOLY);
+    let (psd, nwell, cont, metal) = (layout.on(PSD), layout.on(NWELL), layout.on(CONT), layout.on(METAL1));
+    let mut inside: Vec<Rect> = devices.diffusions.clone();
+    inside.extend(poly.iter().copied());
+    if inside.is_empty() {
+        return vec!["no device to enclose".to_string()];
+    }
+
+    // find the group of tie diffusion that closes around every device
+    let groups = components(&devices.ties);
+    let mut rings: Vec<(Vec<Rect>, Rect)> = Vec::new();
+    let mut reasons = Vec::new();
+    for root in groups.iter().copied().collect::<BTreeSet<_>>() {
+        let rects: Vec<Rect> = (0..devices.ties.len()).filter(|&k| groups[k] == root).map(|k| devices.ties[k]).collect();
+        match hole_around(&rects, &inside) {
+            Ok(hole) => rings.push((rects, hole)),
+            Err(reason) => reasons.push(reason),
+        }
+    }
+    if !case.ring {
+        return if rings.is_empty() { Vec::new() } else { vec![format!("{} tie loops close around the devices of a cell without a ring", rings.len())] };
+    }
+    let (ring, hole) = match rings.len() {
+        1 => rings.remove(0),
+        0 => return vec![format!("no tie diffusion closes around the devices: {}", reasons.join("; "))],
+        n => return vec![format!("{n} tie loops close around the devices, not one")],
+    };
+    let outer = bbox_of(&ring).unwrap();
+    let mut problems = Vec::new();
+
+    // hold the implant and well of every piece
+    for r in &ring {
+        if case.pmos {
+            if !covered(&r.grow(NW_E1), nwell) {
+                problems.push(format!("N-well ring {r:?}: NWell does not enclose it by NW.e1"));
+            }
+            if psd.iter().any(|p| p.overlaps(&r.grow(PSD_D1))) {
+                problems.push(format!("N-well ring {r:?}: pSD lies within pSD.d1"));
+            }
+        } else {
+            if !covered(&r.grow(PSD_C1), psd) {
+                problems.push(format!("substrate ring {r:?}: pSD does not enclose it by pSD.c1"));
+            }
+            if nwell.iter().any(|n| n.overlaps(r)) {
+                problems.push(format!("substrate ring {r:?} lies in NWell"));
+            }
+        }
+    }
+
+    // find contacts along every side, each under Metal1
+    let on_ring: Vec<Rect> = cont.iter().copied().filter(|c| ring.iter().any(|r| r.contains(c))).collect();
+    for (side, band, horizontal) in bands(&outer, &hole) {
+        let along: Vec<Rect> = on_ring.iter().copied().filter(|c| band.contains(c)).collect();
+        if along.is_empty() {
+            problems.push(format!("the {side} side of the ring has no contact"));
+            continue;
+        }
+        let gap = longest_gap(&band, horizontal, &along);
+        if gap > 2 * CNT_B + 1000 {
+            problems.push(format!("the {side} side of the ring has a stretch of {gap} nm without a contact"));
+        }
+    }
+    for c in &on_ring {
+        if !covered(c, metal) {
+            problems.push(format!("ring contact {c:?} has no Metal1 over it"));
+        }
+    }
+
+    // close a loop of Metal1 over the ring's diffusion
+    let mut over = Vec::new();
+    for m in metal {
+        for r in &ring {
+            if m.overlaps(r) {
+                over.push(m.intersection(r));
+            }
+        }
+    }
+    if let Err(reason) = hole_around(&over, &inside) {
+        problems.push(format!("Metal1 over the ring: {reason}"));
+    }
+
+    // label the ring's metal with the bulk alone
+    let ring_metal: Vec<Rect> = metal.iter().copied().filter(|m| ring.iter().any(|r| m.overlaps(r))).collect();
+    let labels: Vec<&Label> = layout
+        .labels
+        .iter()
+        .filter(|l| l.layer == METAL1_TEXT && ring_metal.iter().any(|m| m.holds(l.x, l.y)))
+        .collect();
+    if !labels.iter().any(|l| l.text == case.bulk()) {
+        problems.push(format!("no {} label lies on the ring's Metal1", case.bulk()));
+    }
+    for label in labels.iter().filter(|l| l.text != case.bulk()) {
+        problems.push(format!("label '{}' lies on the ring's Metal1", label.text));
+    }
+    problems
+}
+
 fn report(case: &Case, what: &str, problems: &[String]) {
     println!("{}: {what}: {} problems", case.name, problems.len());
     assert!(problems.is_empty(), "{}: {what}:\n  {}", case.name, problems.join("\n  "));
@@ -633,6 +937,155 @@ fn covers_every_device_with_oxide_and_well() {
         let (_, layout) = written(&case, &dir);
         report(&case, "oxide and well", &check_oxide_and_well(&layout, &case));
     }
+}
+
+#[test]
+fn closes_a_guard_ring_around_every_ring_cell() {
+    let dir = scratch("rings");
+    for case in cases() {
+        let (_, layout) = written(&case, &dir);
+        println!("{}: ring {}", case.name, if case.ring { "required" } else { "absent" });
+        report(&case, "guard ring", &check_ring(&layout, &case));
+    }
+}
+
+/// The ring's piece of tie diffusion along one side of its outer box.
+fn ring_side(layout: &Layout, side: usize) -> Rect {
+    let ties = find_devices(layout).ties;
+    let outer = bbox_of(&ties).unwrap();
+    let along = |r: &Rect| match side {
+        0 => r.y0 == outer.y0 && r.x1 - r.x0 == outer.x1 - outer.x0,
+        1 => r.x1 == outer.x1 && r.y1 - r.y0 == outer.y1 - outer.y0,
+        2 => r.y1 == outer.y1 && r.x1 - r.x0 == outer.x1 - outer.x0,
+        _ => r.x0 == outer.x0 && r.y1 - r.y0 == outer.y1 - outer.y0,
+    };
+    *ties.iter().find(|r| along(r)).unwrap_or_else(|| panic!("no ring piece on side {side}"))
+}
+
+#[test]
+fn ring_check_sees_each_kind_of_fault() {
+    let dir = scratch("rings_off");
+    for case in [first("nmos_2x3_ring"), first("pmos_2x3_ring"), tuning_resistor()] {
+        let (_, layout) = written(&case, &dir);
+        assert!(check_ring(&layout, &case).is_empty());
+        for side in 0..4 {
+            let piece = ring_side(&layout, side);
+
+            // leave out the side's diffusion, then its contacts, then its Metal1
+            let mut open = layout.clone();
+            shapes_mut(&mut open, ACTIV).retain(|r| *r != piece);
+            println!("{}: ring side {side} left out", case.name);
+            assert!(!check_ring(&open, &case).is_empty());
+
+            let mut bare = layout.clone();
+            shapes_mut(&mut bare, CONT).retain(|c| !piece.contains(c));
+            println!("{}: ring side {side} without contacts", case.name);
+            assert!(!check_ring(&bare, &case).is_empty());
+
+            let mut unmetalled = layout.clone();
+            shapes_mut(&mut unmetalled, METAL1).retain(|m| !piece.contains(m));
+            println!("{}: ring side {side} without Metal1", case.name);
+            assert!(!check_ring(&unmetalled, &case).is_empty());
+        }
+
+        // take the implant or the well away, or put pSD over an N-well ring
+        let piece = ring_side(&layout, 3);
+        let mut wrong = layout.clone();
+        if case.pmos {
+            shapes_mut(&mut wrong, PSD).push(piece.grow(PSD_C1));
+            println!("{}: pSD over the N-well ring", case.name);
+            assert!(!check_ring(&wrong, &case).is_empty());
+            let mut shrunk = layout.clone();
+            for well in shapes_mut(&mut shrunk, NWELL) {
+                well.x0 += 5;
+            }
+            println!("{}: NWell 5 nm short of NW.e1", case.name);
+            assert!(!check_ring(&shrunk, &case).is_empty());
+        } else {
+            shapes_mut(&mut wrong, PSD).retain(|p| !p.contains(&piece));
+            println!("{}: substrate ring side without pSD", case.name);
+            assert!(!check_ring(&wrong, &case).is_empty());
+        }
+
+        // label the ring with another net, then with none
+        let on_ring = |l: &Label| (0..4).any(|k| ring_side(&layout, k).holds(l.x, l.y));
+        let mut relabelled = layout.clone();
+        let other = case.ports()[0].clone();
+        for label in relabelled.labels.iter_mut().filter(|l| on_ring(l)) {
+            label.text = other.clone();
+        }
+        println!("{}: ring labelled {other}", case.name);
+        assert!(!check_ring(&relabelled, &case).is_empty());
+        let mut unlabelled = layout.clone();
+        unlabelled.labels.retain(|l| !on_ring(l));
+        println!("{}: ring without labels", case.name);
+        assert!(!check_ring(&unlabelled, &case).is_empty());
+
+        // hold a ring cell to no ring, and a plain cell to a ring
+        println!("{}: judged as a cell without a ring", case.name);
+        assert!(!check_ring(&layout, &Case { ring: false, ..case }).is_empty());
+    }
+    let plain = first("nmos_2x3");
+    let (_, layout) = written(&plain, &dir);
+    println!("{}: judged as a ring cell", plain.name);
+    assert!(!check_ring(&layout, &Case { ring: true, ..plain }).is_empty());
+}
+
+/// A SPICE length such as 11u or 0.45u in nm.
+fn spice_nm(text: &str) -> Option<i64> {
+    let number: f64 = text.strip_suffix('u')?.parse().ok()?;
+    Some((number * 1000.0).round() as i64)
+}
+
+#[test]
+fn builds_the_tuning_resistor_that_the_sizes_file_asks_for() {
+    let case = tuning_resistor();
+    println!("sizes file: W = {} nm, L = {} nm, {} fingers", case.w, case.l, case.fingers);
+    let dir = scratch("tuning_resistor");
+    let (_, layout) = written(&case, &dir);
+    report(&case, "device read back against the sizes file", &check_gates(&layout, &case));
+
+    // hold every device line of the netlist to the same sizes
+    let options = Options { sizes: sizes_file(), ..Options::default() };
+    let spice = build(case.name, &options).unwrap().spice;
+    let lines: Vec<&str> = spice.lines().filter(|l| l.starts_with('X')).collect();
+    assert_eq!(lines.len(), 3, "{spice}");
+    for line in &lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let value = |key: &str| words.iter().find_map(|w| w.strip_prefix(key)).unwrap_or_else(|| panic!("{line}: no {key}"));
+        assert_eq!(words[5], "sg13_hv_nmos", "{line}");
+        assert_eq!(spice_nm(value("w=")), Some(case.w), "{line}");
+        assert_eq!(spice_nm(value("l=")), Some(case.l), "{line}");
+        assert_eq!(value("ng=").parse::<usize>().ok(), Some(case.fingers), "{line}");
+    }
+    let unit: Vec<&str> = lines.iter().filter(|l| !l.contains(" VSS VSS VSS VSS ")).copied().collect();
+    assert_eq!(unit.len(), 1, "{spice}");
+    assert_eq!(unit[0].split_whitespace().skip(1).take(4).collect::<Vec<_>>(), ["XP", "VC", "XN", "VSS"]);
+    assert!(spice.contains(".subckt tuning_resistor XP XN VC VSS\n"), "{spice}");
+}
+
+#[test]
+fn label_check_sees_a_tuning_resistor_label_on_the_wrong_strap() {
+    let case = tuning_resistor();
+    let dir = scratch("tuning_resistor_labels");
+    let (_, layout) = written(&case, &dir);
+    report(&case, "labels", &check_labels(&layout, &case));
+    for (a, b) in [("XP", "XN"), ("XP", "VC"), ("VC", "XN"), ("XN", "VSS")] {
+        let mut swapped = layout.clone();
+        for label in &mut swapped.labels {
+            if label.text == a {
+                label.text = b.to_string();
+            } else if label.text == b {
+                label.text = a.to_string();
+            }
+        }
+        println!("tuning_resistor: labels {a} and {b} swapped");
+        assert!(!check_labels(&swapped, &case).is_empty(), "{a} and {b} swapped");
+    }
+    let mut indexed = layout.clone();
+    indexed.labels.iter_mut().find(|l| l.text == "XP").unwrap().text = "D_0_0".into();
+    println!("tuning_resistor: XP labelled D_0_0");
+    assert!(!check_labels(&indexed, &case).is_empty());
 }
 
 fn first(name: &str) -> Case {

@@ -1,4 +1,5 @@
 //! Layout primitives
 
+pub mod ring;
 pub mod tie;
 pub mod unit_mos;

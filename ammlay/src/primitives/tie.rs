@@ -7,8 +7,8 @@ use crate::tech::*;
 /// Height of the tie diffusion: one contact with its enclosure.
 pub const TIE_HEIGHT: Nm = CNT_A.value + 2 * CNT_C.value;
 
-/// Draws a horizontal tie strip with its diffusion from (x0, y0) to (x1, y0 + TIE_HEIGHT).
-pub fn strip(cell: &mut Cell, x0: Nm, x1: Nm, y0: Nm, net: &str, in_nwell: bool) {
+/// Draws a horizontal tie strip with its diffusion from (x0, y0) to (x1, y0 + TIE_HEIGHT), and gives back its Metal1.
+pub fn strip(cell: &mut Cell, x0: Nm, x1: Nm, y0: Nm, net: &str, in_nwell: bool) -> Rect {
     let diffusion = Rect::new(x0, y0, x1, y0 + TIE_HEIGHT);
     cell.rect(ACTIV, diffusion);
     if !in_nwell {
@@ -32,4 +32,5 @@ pub fn strip(cell: &mut Cell, x0: Nm, x1: Nm, y0: Nm, net: &str, in_nwell: bool)
     cell.pin(net, METAL1, metal);
     cell.label(METAL1_TEXT, net, Point::new((x0 + x1) / 2, cy));
     cell.ties.push(Tie { net: net.to_string(), diffusion, in_nwell });
+    metal
 }

@@ -19,9 +19,9 @@ Further targets are `make build` (layouts and netlists only), `make lef` (copies
 
 ## Building cells
 
-    target/release/ammlay build NAME... --out build/ [--w UM] [--l UM] [--fingers N] [--kit ihp-sg13g2]
+    target/release/ammlay build NAME... --out build/ [--w UM] [--l UM] [--fingers N] [--sizes FILE] [--kit ihp-sg13g2]
 
-A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `pmos` (sg13_hv_pmos). A name may also carry the unit's sizes, as in `nmos_3x2_w12_l2_nf2`, with `p` for the decimal point (`l0p45` is 0.45 um). Sizes in the name take precedence over the options. The sizes apply to one unit: W is its width over all fingers, and W per finger must be a whole number of 5 nm grid steps. The defaults are W = 2 um, L = 0.5 um and two fingers. The command writes `build/gds/NAME.gds`, `build/netlist/NAME.spice` and the LEF abstract `build/lef/NAME.lef`, and writes nothing at all when any name or size is refused.
+A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `pmos` (sg13_hv_pmos). A name may also carry the unit's sizes, as in `nmos_3x2_w12_l2_nf2`, with `p` for the decimal point (`l0p45` is 0.45 um), and it may end in `_ring` for the array inside its guard ring, as in `nmos_2x3_ring` or `pmos_3x2_w12_l2_nf2_ring`. Sizes in the name take precedence over the options. The sizes apply to one unit: W is its width over all fingers, and W per finger must be a whole number of 5 nm grid steps. The defaults are W = 2 um, L = 0.5 um and two fingers. The command writes `build/gds/NAME.gds`, `build/netlist/NAME.spice` and the LEF abstract `build/lef/NAME.lef`, and writes nothing at all when any name or size is refused.
 
 | Input | Refused when |
 |---|---|
@@ -30,9 +30,12 @@ A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `
 | fingers | zero, or above 100 (NG.max) |
 | rows, columns | zero, above 256 (rows.max, columns.max), or not a number |
 | device | not nmos or pmos |
+| ring field | given twice, followed by another field, or spelt otherwise than `ring` |
 | kit | anything but ihp-sg13g2 |
 
 These bounds keep every coordinate of a cell within 1 m of its origin (xy.max), well inside the 32-bit coordinates of GDS. The build checks every coordinate against xy.max as well, before it writes anything.
+
+The name `tuning_resistor` builds the section's tuning resistor (see The tuning resistor below) from the sizes file that `--sizes` names, `sizing/sizes.toml` by default. A missing or unreadable sizes file, or a device in it that the bounds above refuse, fails the build.
 
 `ammlay sizes [FILE]` reads the sizing package's sizes file (`sizing/sizes.toml` by default), checks the tuning resistor's W, L and fingers against the bounds above, and prints the cell name that builds it as one unit (such as `nmos_1x1_w11_l2_nf2`) and C in aF.
 
@@ -50,15 +53,47 @@ An array holds its unit devices in rows, and each row ends in a dummy device at 
 
 The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. This request-side netlist has its own model names, number format and reader, and the comparison is exact on the subcircuit name and port order but takes the device lines in any order. signoff's LVS then compares the layout with the netlister's output.
 
-The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p45_nf1) hold both netlists to a fixed text. `cargo test` also checks each of their model and parameter names against the kit's HV MOS model library under `PDK_ROOT` (`/opt/pdk` when it is unset), and fails when that library is missing.
+The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p45_nf1) hold both netlists to a fixed text, and the ring tiles of the same names to the same text under their own names. `cargo test` also checks each of their model and parameter names against the kit's HV MOS model library under `PDK_ROOT` (`/opt/pdk` when it is unset), and fails when that library is missing.
+
+## Guard rings
+
+A ring tile is its plain array inside a guard ring of the bulk's kind. An nmos array gets a substrate ring, a p+ tie of Activ in pSD on `VSS`. A pmos array gets an N-well ring, an n+ tie of Activ without pSD on `VDD`, and the array's NWell grows to enclose the ring by NW.e1. ThickGateOx covers the ring as it covers the ties inside. The ring's Metal1 carries the bulk's pins and label, and Metal1 bridges join it to the array's tie strips and spines, so the whole bulk net is one piece of metal. A ring adds no device, so a ring tile has the netlist and the ports of its plain tile.
+
+| Figure | Value | Rule |
+|---|---|---|
+| Activ width of a side | 0.30 um, one contact with its enclosure on both sides | Cnt.a, Cnt.c |
+| Metal1 width of a side | 0.26 um, 20 nm inside the Activ's edges | Cnt.a, M1.c1 |
+| pSD of a substrate ring | the Activ grown by 0.03 um | pSD.c1 |
+| contacts | a row along every side at 0.34 um pitch, the vertical sides' rows 0.11 um clear of the corners | Cnt.b |
+| gap from the contents to a substrate ring | 0.62 um | NW.f1 |
+| gap from the contents to an N-well ring | 0.21 um | Act.b |
+
+Each side is one rectangle per layer, and the bottom and top sides run over the corners, where they overlap the left and right sides. The gap from the contents keeps every spacing rule against a shape of any layer at the edge of the contents' box, except M1.f, which only Metal1 wider than 10 um inside the ring would need. The ring generator refuses a hole in which a vertical side has no room for one contact, or whose space across or area breaks Act.b, Act.e, pSD.b or pSD.l.
+
+## The ring and dummy check
+
+Extraction sees neither a guard ring nor a dummy, so `make ring-check` runs the project's own check, `scripts/ring_check.py`, on every GDS under `build/` after `make build`, and CI runs it too. It reads the GDS alone, never the placement data. A cell whose name ends in `_ring`, and the tuning resistor, must have a closed loop of tie diffusion with its implant, contacts and Metal1 around every gate, a substrate ring for nmos and an N-well ring for pmos. In every cell, each row of devices must begin and end with a dummy, whose gate, drain and source are joined through Metal1 to the bulk's metal, and no other device may be one. The check prints one line for each cell that passes and one line for each problem, with the cell and the place in um, and fails on a missing, empty or unreadable GDS. The faults `guard_ring_gap` and `missing_dummy` of `signoff/tiles.toml` plant an open ring and a missing dummy in a copy of the crate, and signoff's faults check requires this check to fail on each.
+
+## The tuning resistor
+
+`tuning_resistor` is the section's R_M: the triode sg13_hv_nmos with W, L and fingers from the sizes file, as one unit between its two end dummies, inside a substrate ring. Its ports follow the sizing package's schematic `cells/tuning_resistor.spice`, which is written apart from the layout.
+
+| Port | Terminal | Label |
+|---|---|---|
+| XP | drain | on the drain strap, Metal1 |
+| XN | source | on the source strap, Metal1 |
+| VC | gate | on the gate strap, Metal1 |
+| VSS | bulk and the dummies | on the ring, the tie strip and the spines, Metal1 |
+
+The build holds the netlister's output to a request-side netlist with the device XP VC XN VSS and the two shorted dummies. signoff's LVS drops the dummies and matches the one device with the schematic. Source and drain are interchangeable in LVS, so a GDS with the XP and XN labels exchanged passes it, and only the read-back test of the labels finds such a fault.
 
 ## Sign-off configurations
 
 | Configuration | Cells | Bench |
 |---|---|---|
-| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, with LEF abstracts | `tiles_dc` |
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), with LEF abstracts | `tiles_dc` |
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
-| `signoff/allpass.toml` | the all-pass section, with the locked specification | none yet |
+| `signoff/allpass.toml` | the all-pass section, with the locked specification, and the tuning resistor's layout (drc, lvs, pex and lef) | none yet |
 
 Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V and compare its drain current with a kit device of the same size in the same deck. Row T1 allows 1 %. The decks and the cell lists are written by `benches/gen_tiles_dc.py`, and `make test` fails when a committed deck or a configuration's cell list differs from what the script gives.
 
