@@ -9,7 +9,7 @@ PYTHON := .venv/bin/python
 CONFIGS := tiles sizes allpass conveyor wbuffer
 SOURCES := $(shell find ammlay -name '*.rs') ammlay/Cargo.toml Cargo.toml Cargo.lock
 
-.PHONY: all setup configs build lef test ring-check signoff bench-gen sizing sizing-check clean
+.PHONY: all setup configs build lef test ring-check extracted-c signoff bench-gen sizing sizing-check clean
 
 all: signoff
 
@@ -25,11 +25,16 @@ configs:
 $(AMMLAY): .venv/setup.done $(SOURCES)
 	cargo build --release --locked
 
-# build the cells that the bench writer lists, and the tuning resistor from the sizes file
+# capacitor tiles from 1x1 to 4x4 of 10 um units
+MIM_TILES := $(foreach rows,1 2 3 4,$(foreach columns,1 2 3 4,mim_$(rows)x$(columns)))
+
+# build the cells that the bench writer lists, the capacitor tiles, and the tuning resistor and pole core from the sizes file
 build: $(AMMLAY)
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set tiles --list) --out build/
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set sizes --list) --out build/sizes/
+	$(AMMLAY) build $(MIM_TILES) --out build/
 	$(AMMLAY) build tuning_resistor --sizes sizing/sizes.toml --out build/
+	$(AMMLAY) build pole_core --sizes sizing/sizes.toml --out build/
 
 # renew the committed abstracts after a layout change
 lef: build
@@ -39,6 +44,11 @@ test: .venv/setup.done
 	cargo test --release --locked
 	$(PYTHON) -m pytest -q ammlay/benches benches sizing scripts
 
+# extract the pole core and hold its C between IN and ZN to the sizes file and the hand calculation at tt
+extracted-c: .venv/setup.done
+	signoff extract signoff/allpass.toml pole_core
+	$(PYTHON) benches/extracted_c.py build/extracted/pole_core.spice --corner tt
+
 # check the guard rings and row end dummies of every built cell, each for the ring its name asks
 ring-check: .venv/setup.done
 	@cells=$$(ls build/gds/*.gds build/sizes/gds/*.gds 2>/dev/null); \
@@ -46,7 +56,7 @@ ring-check: .venv/setup.done
 	none=; substrate=; nwell=; \
 	for gds in $$cells; do \
 	  case $$(basename $$gds .gds) in \
-	    tuning_resistor|nmos_*_ring) substrate="$$substrate $$gds" ;; \
+	    tuning_resistor|pole_core|nmos_*_ring) substrate="$$substrate $$gds" ;; \
 	    pmos_*_ring) nwell="$$nwell $$gds" ;; \
 	    *) none="$$none $$gds" ;; \
 	  esac; \

@@ -49,7 +49,7 @@ First review
      - 1/gds cannot be read from the extracted netlist, and C from w and l ignores the corner's cap_carea.
      - serious
      - The f0check bench is a command bench that simulates the triode device and the extracted capacitor under the corner header.
-     - Not written yet. The f0check bench (A1) and its tests with a missing device and a garbled netlist.
+     - Partly. ``benches/extracted_c.py`` simulates C between IN and ZN of the extracted pole core under each corner's model header, so that cap_bcs and cap_wcs apply, and ``make extracted-c`` holds it at tt within 2 % of the sizes file and of a hand calculation from the unit area and perimeter in CI; its tests fail a netlist with one unit missing and a garbled netlist (``benches/test_extracted_c.py``). The f0 preview on the extracted pole core (the pole core report, f0 preview) takes R_M as 1/gds at the operating point. The f0check bench (A1) on the section is not built yet.
    * - 8
      - The W buffer's current spreads with the corners, about 2.3 times from ss cold to ff hot.
      - minor

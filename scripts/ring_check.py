@@ -14,6 +14,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 RING_KINDS = ("substrate", "nwell", "none")
@@ -78,8 +79,9 @@ class Cell:
         self.devices = self.activ.overlapping(self.poly)
         self.ties = self.activ - self.devices
         self.gates = self.devices & self.poly
-        if self.gates.is_empty():
-            raise CheckError(f"{path} holds no device (GatPoly over Activ)")
+        self.mim = self.region(MIM)
+        if self.gates.is_empty() and self.mim.is_empty():
+            raise CheckError(f"{path} holds no device (GatPoly over Activ, or MIM)")
 
     def region(self, layer):
         index = self.layout.find_layer(*layer)
@@ -358,6 +360,16 @@ def check_rows(cell):
 def check(path, required):
     """Problems of one GDS file, or its summary."""
     cell = Cell(path)
+
+    # judge a capacitor array: it holds no MOS device, so it has no ring to require and no row to close
+    if cell.gates.is_empty():
+        units = f"{cell.mim.count()} MIM {'unit' if cell.mim.count() == 1 else 'units'}"
+        if required != "none":
+            return cell.name, [f"holds no MOS device for {ARTICLES[required]} {RING_NAMES[required]} to enclose, only {units}"], ""
+        problems, found = check_rings(cell, required)
+        rings = ", ".join(RING_NAMES[k] for k in found) or "none"
+        return cell.name, problems, f"rings: {rings}; no MOS device; {units}"
+
     problems, found = check_rings(cell, required)
     row_problems, rows, dummies = check_rows(cell)
     problems.extend(row_problems)
@@ -367,6 +379,8 @@ def check(path, required):
         f"rings: {rings}; {len(rows)} {'row' if len(rows) == 1 else 'rows'} ({counts} devices); "
         f"{dummies} dummies"
     )
+    if not cell.mim.is_empty():
+        summary += f"; {cell.mim.count()} MIM units"
     return cell.name, problems, summary
 
 

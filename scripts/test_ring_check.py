@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -19,6 +20,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 
 # frame of the test tiles in nm
 SLOT_X0 = 760
@@ -357,7 +359,7 @@ def test_unreadable_inputs_fail(tmp_path):
         text: "is not a GDS file",
         garbled: "cannot be read as GDS",
         no_top: "has no top cell",
-        tmp_path / "bare.gds": "holds no device",
+        tmp_path / "bare.gds": "holds no device (GatPoly over Activ, or MIM)",
         tmp_path / "two.gds": "has 2 top cells",
     }
     for path, text in cases.items():
@@ -393,3 +395,30 @@ def test_crate_ring_tiles_pass(tmp_path):
     result = run("nwell", pmos)
     assert "pmos_2x3_ring: pass; rings: N-well ring; 2 rows (5, 5 devices); 4 dummies" in result.stdout
     fails_with(run("nwell", nmos), "is not an N-well ring")
+
+
+def test_capacitor_array_passes_without_ring_and_fails_where_a_ring_is_required(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("capacitor")
+    for k in range(3):
+        cell.shapes(layout.layer(*MIM)).insert(db.Box(k * 10600, 0, k * 10600 + 10000, 10000))
+    path = tmp_path / "capacitor.gds"
+    layout.write(str(path))
+    result = run("none", path)
+    assert result.returncode == 0, result.stdout
+    assert "capacitor: pass; rings: none; no MOS device; 3 MIM units" in result.stdout
+    fails_with(run("substrate", path), "capacitor: FAIL: holds no MOS device for a substrate ring to enclose, only 3 MIM units")
+    fails_with(run("nwell", path), "holds no MOS device for an N-well ring to enclose")
+
+
+def test_crate_capacitor_tiles_and_pole_core_pass(tmp_path):
+    tile, core = crate_build(tmp_path, "mim_2x3", "pole_core")
+    result = run("none", tile)
+    assert result.returncode == 0, result.stdout
+    assert "mim_2x3: pass; rings: none; no MOS device; 6 MIM units" in result.stdout
+    capacitor = tomllib.loads((ROOT / "sizing" / "sizes.toml").read_text())["capacitor"]
+    units = capacitor["rows"] * capacitor["columns"]
+    result = run("substrate", core)
+    assert result.returncode == 0, result.stdout
+    assert f"pole_core: pass; rings: substrate ring; 1 row (3 devices); 2 dummies; {units} MIM units" in result.stdout

@@ -144,6 +144,7 @@ def verdicts(design, results, committed_root, fresh_root, pending, conveyor=None
     items = [
         compare(committed_root, fresh_root, writer.SIZES),
         compare(committed_root, fresh_root, writer.CELL),
+        compare(committed_root, fresh_root, writer.POLE_CORE_CELL),
         compare(committed_root, fresh_root, writer.DOC, ignoring=RUN_LINE),
     ]
     if conveyor is not None:

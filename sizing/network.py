@@ -25,6 +25,9 @@ MIM_MAX_AREA_UM2 = 5625.0
 GRID_UM = 0.005
 CAPACITOR_TOLERANCE = 0.005
 
+# the pole core's capacitor, square units in a square array
+ARRAY_SIDE = 4
+
 # largest offset of ZN and across R_M at the operating point
 OPERATING_POINT_LIMIT_V = 1e-3
 
@@ -34,6 +37,22 @@ class Capacitor:
     count: int
     side_um: float
     typical_f: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Array:
+    rows: int
+    columns: int
+    unit_um: float
+    typical_f: float
+
+    @property
+    def count(self):
+        return self.rows * self.columns
+
+    @property
+    def side_um(self):
+        return self.unit_um
 
 
 @dataclasses.dataclass(frozen=True)
@@ -87,31 +106,42 @@ def capacitor(c_pf, models=MODELS):
     return Capacitor(count, side, typical)
 
 
+def array(c_pf, rows=ARRAY_SIDE, columns=ARRAY_SIDE, models=MODELS):
+    """Choose the unit side of a square array of square cap_cmim units whose total at cap_typ is c_pf."""
+    if not (math.isfinite(c_pf) and c_pf > 0):
+        raise ValueError(f"capacitance {c_pf} pF is not positive")
+    for label, value in (("rows", rows), ("columns", columns)):
+        if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
+            raise ValueError(f"{label} {value!r} is not a positive whole number")
+    if rows != columns:
+        raise ValueError(f"a {rows} x {columns} array is not square")
+    area, perimeter = mim_terms(models)
+    count = rows * columns
+
+    # solve the unit's side on the grid
+    share = c_pf * 1e-12 / count
+    side = (-4 * perimeter + math.sqrt((4 * perimeter) ** 2 + 4 * area * share)) / (2 * area)
+    side = round(round(side / GRID_UM) * GRID_UM, 3)
+    if side < MIM_MIN_SIDE_UM or side**2 < MIM_MIN_AREA_UM2 or side**2 > MIM_MAX_AREA_UM2 + 1e-9:
+        raise ValueError(f"{c_pf} pF in {rows} x {columns} units needs a MIM unit of {side:.3f} um, "
+                         "outside the kit's rules")
+
+    # check the total at cap_typ
+    typical = count * (area * side**2 + perimeter * 4 * side)
+    if abs(typical / (c_pf * 1e-12) - 1) > CAPACITOR_TOLERANCE:
+        raise ValueError(f"{count} units of {side:.3f} um give {typical * 1e12:.4f} pF, not {c_pf} pF")
+    return Array(rows, columns, side, typical)
+
+
 def capacitor_lines(unit, plus, minus):
     return [f"XC{i + 1} {plus} {minus} cap_cmim w={unit.side_um:.3f}u l={unit.side_um:.3f}u"
             for i in range(unit.count)]
 
 
-def deck(corner, w_um, l_um, fingers, vc_above_agnd, c_pf, reverse_copy=False):
-    """Write the tuning network deck with a behavioural DD-DXCCII."""
-    if not (w_um > 0 and l_um > 0 and isinstance(fingers, int) and fingers >= 1):
-        raise ValueError(f"W = {w_um} um, L = {l_um} um and {fingers} fingers do not make a device")
-    unit = capacitor(c_pf)
+def stand_in_lines(reverse_copy=False):
+    """The behavioural DD-DXCCII and the ideal W buffer around R_M and C."""
     copy_gain = -1 if reverse_copy else 1
-    lines = [
-        "Tuning network with a behavioural DD-DXCCII",
-        corner.header().rstrip("\n"),
-        f".param vc_above_agnd={vc_above_agnd:g}",
-        "",
-        "* bias and drive",
-        "VAGND agnd 0 {agnd}",
-        "VIN in agnd dc 0 ac 1",
-        "VVC vc agnd {vc_above_agnd}",
-        "",
-        "* tuning resistor and capacitor, MIM bottom plate on IN",
-        f"XRM xp vc xn 0 sg13_hv_nmos w={w_um:g}u l={l_um:g}u ng={fingers}",
-        *capacitor_lines(unit, "zn", "in"),
-        "",
+    return [
         "* drive XP and XN in antiphase from Y1 = IN, Y2 = AGND, Y3 = ZN",
         "BXP xp 0 V = v(agnd) + (v(in) - v(agnd)) + (v(zn) - v(agnd))",
         "BXN xnd 0 V = v(agnd) - (v(in) - v(agnd)) - (v(zn) - v(agnd))",
@@ -129,6 +159,29 @@ def deck(corner, w_um, l_um, fingers, vc_above_agnd, c_pf, reverse_copy=False):
         "",
         "* ideal W buffer",
         "EOUT out agnd zn agnd 1",
+    ]
+
+
+def deck(corner, w_um, l_um, fingers, vc_above_agnd, c_pf, reverse_copy=False):
+    """Write the tuning network deck with a behavioural DD-DXCCII."""
+    if not (w_um > 0 and l_um > 0 and isinstance(fingers, int) and fingers >= 1):
+        raise ValueError(f"W = {w_um} um, L = {l_um} um and {fingers} fingers do not make a device")
+    unit = array(c_pf)
+    lines = [
+        "Tuning network with a behavioural DD-DXCCII",
+        corner.header().rstrip("\n"),
+        f".param vc_above_agnd={vc_above_agnd:g}",
+        "",
+        "* bias and drive",
+        "VAGND agnd 0 {agnd}",
+        "VIN in agnd dc 0 ac 1",
+        "VVC vc agnd {vc_above_agnd}",
+        "",
+        "* tuning resistor and capacitor, MIM bottom plate on IN",
+        f"XRM xp vc xn 0 sg13_hv_nmos w={w_um:g}u l={l_um:g}u ng={fingers}",
+        *capacitor_lines(unit, "zn", "in"),
+        "",
+        *stand_in_lines(reverse_copy),
         "",
         ".control",
         "set filetype=binary",
@@ -148,7 +201,7 @@ def deck(corner, w_um, l_um, fingers, vc_above_agnd, c_pf, reverse_copy=False):
 
 def capacitor_deck(corner, c_pf):
     """Write the deck that measures the capacitor alone under the corner."""
-    unit = capacitor(c_pf)
+    unit = array(c_pf)
     lines = [
         "Tuning capacitor alone",
         corner.header().rstrip("\n"),
@@ -177,7 +230,7 @@ def capacitance(corner, c_pf):
     return found["c_f"]
 
 
-def run_deck(text):
+def run_deck(text, names=("r_m_ohm", "vth_v", "zn_offset_v", "rm_offset_v")):
     """Run a network deck; return its printed values and the sweep of OUT/IN."""
     base = pathlib.Path(tempfile.mkdtemp(prefix="network-", dir=os.environ.get("SIZING_RUNS") or None))
     output = spice.run(text, "network", keep=True, runs=base)
@@ -186,7 +239,7 @@ def run_deck(text):
         raise spice.SimulationError(f"expected one run folder in {base}, found {len(folders)}")
     frequencies, response = f0.read_ac(folders[0] / RAW)
     shutil.rmtree(base, ignore_errors=True)
-    return spice.values(output, ("r_m_ohm", "vth_v", "zn_offset_v", "rm_offset_v")), frequencies, response
+    return spice.values(output, names), frequencies, response
 
 
 def check_operating_point(found):
@@ -215,3 +268,117 @@ def simulate(corner, w_um, l_um, fingers, vc_above_agnd, c_pf):
     error_pct, _ = f0.agreement(f0_hz, expected_hz)
     return Result(corner.name, f0_hz, r_m, found["vth_v"], c_f, expected_hz, error_pct,
                   time.perf_counter() - start)
+
+
+# the pole core's ports, in the order of its schematic, and the network's nodes on them
+CORE_PORTS = ("IN", "ZN", "XP", "XN", "VC", "VSS")
+CORE_NODES = ("in", "zn", "xp", "xn", "vc", "0")
+CORE_VALUES = ("xp_v", "xn_v", "vc_v", "in_v", "zn_v", "zn_offset_v", "rm_offset_v")
+RESISTANCE_HZ = 1e3
+
+
+@dataclasses.dataclass(frozen=True)
+class CoreResult:
+    corner: str
+    vc_above_agnd: float
+    f0_hz: float
+    r_m_ohm: float
+    c_f: float
+    expected_hz: float
+    error_pct: float
+    operating_point: dict
+    seconds: float
+
+
+def core_deck(corner, netlist, cell, vc_above_agnd):
+    """Write the tuning network deck around a pole core netlist whose ports are CORE_PORTS."""
+    lines = [
+        "Pole core netlist with a behavioural DD-DXCCII",
+        corner.header().rstrip("\n"),
+        f".include {pathlib.Path(netlist).resolve()}",
+        f".param vc_above_agnd={vc_above_agnd:g}",
+        "",
+        "* bias and drive",
+        "VAGND agnd 0 {agnd}",
+        "VIN in agnd dc 0 ac 1",
+        "VVC vc agnd {vc_above_agnd}",
+        "",
+        "* the pole core, MIM bottom plate on IN",
+        f"XCORE {' '.join(CORE_NODES)} {cell}",
+        "",
+        *stand_in_lines(),
+        "",
+        ".control",
+        "set filetype=binary",
+        "op",
+        "let xp_v = v(xp)",
+        "let xn_v = v(xn)",
+        "let vc_v = v(vc)",
+        "let in_v = v(in)",
+        "let zn_v = v(zn)",
+        "let zn_offset_v = v(zn) - v(agnd)",
+        "let rm_offset_v = v(xp) - v(xn)",
+        f"print {' '.join(CORE_VALUES)}",
+        f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
+        f"write {RAW} v(out) v(in)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def resistance_deck(corner, netlist, cell, operating_point):
+    """Write the deck that takes R_M of a pole core netlist at its operating point, small signal between XP and
+    XN with every other port held."""
+    point = operating_point
+    lines = [
+        "Pole core R_M at its operating point",
+        corner.header().rstrip("\n"),
+        f".include {pathlib.Path(netlist).resolve()}",
+        "",
+        "* hold every port at the operating point and drive XP",
+        f"VIN in 0 dc {point['in_v']:.9g}",
+        f"VZN zn 0 dc {point['zn_v']:.9g}",
+        f"VXP xp 0 dc {point['xp_v']:.9g} ac 1",
+        f"VXN xn 0 dc {point['xn_v']:.9g}",
+        f"VVC vc 0 dc {point['vc_v']:.9g}",
+        f"XCORE {' '.join(CORE_NODES)} {cell}",
+        "",
+        ".control",
+        f"ac lin 1 {RESISTANCE_HZ:g} {RESISTANCE_HZ:g}",
+        "let g_s = real(i(vxn))",
+        "print g_s",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def core_resistance(corner, netlist, cell, operating_point):
+    """R_M in ohm from the small-signal conductance between XP and XN at the operating point."""
+    found = spice.values(spice.run(resistance_deck(corner, netlist, cell, operating_point), "resistance"),
+                         ("g_s",))
+    if not (math.isfinite(found["g_s"]) and found["g_s"] > 0):
+        raise spice.SimulationError(f"the resistance deck gave a conductance of {found['g_s']} S")
+    return 1 / found["g_s"]
+
+
+def simulate_core(corner, netlist, cell, vc_above_agnd, c_f):
+    """Measure f0 of a pole core netlist under the corner against 2/(R_M C), with C given in F."""
+    if not (math.isfinite(c_f) and c_f > 0):
+        raise ValueError(f"C = {c_f} F is not positive")
+    start = time.perf_counter()
+    found, frequencies, response = run_deck(core_deck(corner, netlist, cell, vc_above_agnd), CORE_VALUES)
+
+    # check the operating point
+    for name in ("zn_offset_v", "rm_offset_v"):
+        if not abs(found[name]) <= OPERATING_POINT_LIMIT_V:
+            raise spice.SimulationError(f"{name} is {found[name]} V at the operating point, not 0")
+
+    # compare f0 with the pole of R_M and C
+    r_m = core_resistance(corner, netlist, cell, found)
+    f0_hz = f0.measure(frequencies, response)
+    expected_hz = 2 / (2 * math.pi * r_m * c_f)
+    error_pct, _ = f0.agreement(f0_hz, expected_hz)
+    return CoreResult(corner.name, vc_above_agnd, f0_hz, r_m, c_f, expected_hz, error_pct, found,
+                      time.perf_counter() - start)

@@ -3,8 +3,10 @@
 use crate::geometry::{parse_um, Nm, Point};
 use crate::netlist;
 use crate::placement::Cell;
+use crate::pole_core;
+use crate::primitives::mim::{self, MimArray, MimUnit};
 use crate::primitives::unit_mos::UnitMos;
-use crate::reference::{self, ArrayRequest};
+use crate::reference::{self, ArrayRequest, CapacitorRequest};
 use crate::sizes;
 use crate::tech::{self, Device};
 use crate::tiler::{MosArray, Plan};
@@ -110,6 +112,51 @@ pub fn parse_name(name: &str) -> Result<CellName, String> {
     Ok(parsed)
 }
 
+/// A parsed capacitor tile name: array size and unit size.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MimName {
+    pub rows: usize,
+    pub columns: usize,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+/// Reads a capacitor tile name such as mim_2x3 (10 um units) or mim_4x4_w20p36_l20p36 ('p' is the decimal point).
+pub fn parse_mim_name(name: &str) -> Result<MimName, String> {
+    let form = "mim_ROWSxCOLUMNS[_wW][_lL], such as mim_2x3 or mim_4x4_w20p36_l20p36";
+    let mut fields = name.split('_');
+    if fields.next() != Some("mim") {
+        return Err(format!("cell name '{name}' is not {form}"));
+    }
+    let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
+    let (rows, columns) = size
+        .split_once('x')
+        .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
+    let count = |text: &str| {
+        if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
+            return Err(format!("cell '{name}': '{text}' is not a whole number"));
+        }
+        text.parse::<u32>().map(|n| n as usize).map_err(|_| format!("cell '{name}': {text} is too large a number"))
+    };
+    let mut parsed = MimName { rows: count(rows)?, columns: count(columns)?, w: mim::DEFAULT_SIDE, l: mim::DEFAULT_SIDE };
+    let (mut w, mut l) = (None, None);
+    for field in fields {
+        let length = |text: &str| parse_um(&text.replace('p', ".")).map_err(|e| format!("cell '{name}': {e}"));
+        let slot = match field.chars().next() {
+            Some('w') => &mut w,
+            Some('l') => &mut l,
+            _ => return Err(format!("cell '{name}': field '{field}' is not wW or lL; the form is {form}")),
+        };
+        if slot.is_some() {
+            return Err(format!("cell '{name}': the field '{}' is given twice", &field[..1]));
+        }
+        *slot = Some(length(&field[1..])?);
+    }
+    parsed.w = w.unwrap_or(parsed.w);
+    parsed.l = l.unwrap_or(parsed.l);
+    Ok(parsed)
+}
+
 /// A cell with its views, before anything is written.
 pub struct Built {
     pub cell: Cell,
@@ -121,6 +168,12 @@ pub fn build(name: &str, options: &Options) -> Result<Built, String> {
     tech::check_kit(&options.kit).map_err(|e| e.to_string())?;
     if name == tuning_resistor::NAME {
         return build_tuning_resistor(options);
+    }
+    if name == pole_core::NAME {
+        return build_pole_core(options);
+    }
+    if name.starts_with("mim_") {
+        return build_capacitor(name);
     }
     let parsed = parse_name(name)?;
     let (device, rows, columns) = (parsed.device, parsed.rows, parsed.columns);
@@ -158,6 +211,37 @@ fn build_tuning_resistor(options: &Options) -> Result<Built, String> {
     let spice = netlist::write(&cell);
     let unit = sizes.tuning_resistor;
     let expected = reference::resistor_netlist(name, unit.w, unit.l, unit.fingers);
+    reference::compare(&spice, &expected)
+        .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
+    Ok(Built { cell, spice, expected })
+}
+
+/// Builds a capacitor tile, its top plate on TOP and its bottom plate on BOT, and holds it to the request-side netlist.
+fn build_capacitor(name: &str) -> Result<Built, String> {
+    let parsed = parse_mim_name(name)?;
+    let unit = MimUnit::new(parsed.w, parsed.l).map_err(|e| format!("cell '{name}': {e}"))?;
+    let array = MimArray::new(unit, parsed.rows, parsed.columns).map_err(|e| format!("cell '{name}': {e}"))?;
+    let cell = array.build(name, "TOP", "BOT");
+    check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
+    let spice = netlist::write(&cell);
+    let request = CapacitorRequest { w: parsed.w, l: parsed.l, rows: parsed.rows, columns: parsed.columns };
+    let expected = reference::capacitor_netlist(name, &request);
+    reference::compare(&spice, &expected)
+        .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
+    Ok(Built { cell, spice, expected })
+}
+
+/// Builds the pole core from the resistor and capacitor of the sizes file and holds it to the request-side netlist.
+fn build_pole_core(options: &Options) -> Result<Built, String> {
+    let name = pole_core::NAME;
+    let sizes = sizes::read(&options.sizes).map_err(|e| format!("cell '{name}': {e}"))?;
+    let cell = pole_core::build(&sizes).map_err(|e| format!("cell '{name}': {}: {e}", options.sizes.display()))?;
+    check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
+    let spice = netlist::write(&cell);
+    let resistor = sizes.tuning_resistor;
+    let array = sizes.capacitor_array.expect("the pole core was built, so the sizes file gives its array");
+    let request = CapacitorRequest { w: array.unit, l: array.unit, rows: array.rows, columns: array.columns };
+    let expected = reference::pole_core_netlist(name, (resistor.w, resistor.l, resistor.fingers), &request);
     reference::compare(&spice, &expected)
         .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
     Ok(Built { cell, spice, expected })
@@ -231,6 +315,57 @@ mod tests {
         assert_eq!(parse_name("nmos_99999x1").unwrap().rows, 99_999);
         assert!(parse_name("nmos_4294967296x1").unwrap_err().contains("too large"));
         assert!(parse_name("nmos_1x1_nf4294967297").unwrap_err().contains("too large"));
+    }
+
+    #[test]
+    fn reads_capacitor_names() {
+        let plain = |rows, columns| MimName { rows, columns, w: 10_000, l: 10_000 };
+        assert_eq!(parse_mim_name("mim_1x1"), Ok(plain(1, 1)));
+        assert_eq!(parse_mim_name("mim_2x3"), Ok(plain(2, 3)));
+        assert_eq!(parse_mim_name("mim_4x1"), Ok(plain(4, 1)));
+        assert_eq!(parse_mim_name("mim_4x4_w20p36_l20p36"), Ok(MimName { rows: 4, columns: 4, w: 20_360, l: 20_360 }));
+        assert_eq!(parse_mim_name("mim_1x2_l5"), Ok(MimName { rows: 1, columns: 2, w: 10_000, l: 5_000 }));
+        for (garbled, says) in [
+            ("mim", "is not mim_"),
+            ("mim_2y3", "not ROWSxCOLUMNS"),
+            ("mim_2x", "'' is not a whole number"),
+            ("mim_-1x3", "not a whole number"),
+            ("mim_2x3_nf2", "field 'nf2'"),
+            ("mim_2x3_w4_w5", "given twice"),
+            ("mim_2x3_w1p003", "grid"),
+            ("mim_2x3_ring", "field 'ring'"),
+            ("mim_4294967296x1", "too large"),
+            ("cap_2x3", "is not mim_"),
+        ] {
+            let error = parse_mim_name(garbled).unwrap_err();
+            println!("{garbled}: {error}");
+            assert!(error.contains(says), "{garbled}: {error}");
+        }
+    }
+
+    #[test]
+    fn builds_capacitor_tiles_and_refuses_bad_ones() {
+        let options = Options::default();
+        for rows in 1..=4 {
+            for columns in 1..=4 {
+                let name = format!("mim_{rows}x{columns}");
+                let built = build(&name, &options).unwrap_or_else(|e| panic!("{e}"));
+                assert_eq!(built.cell.capacitors.len(), rows * columns, "{name}");
+                assert_eq!(built.cell.ports, ["TOP", "BOT"]);
+            }
+        }
+        for (name, says) in [
+            ("mim_0x2", "at least one row"),
+            ("mim_2x0", "at least one row"),
+            ("mim_257x1", "rows.max"),
+            ("mim_1x1_w1p135", "MIM.a"),
+            ("mim_1x1_w75p005_l75", "MIM.g"),
+            ("mim_42x42", "MIM.gR"),
+        ] {
+            let error = build(name, &options).err().unwrap();
+            println!("{name}: {error}");
+            assert!(error.contains(says), "{name}: {error}");
+        }
     }
 
     #[test]

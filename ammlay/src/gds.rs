@@ -2,7 +2,7 @@
 
 use crate::geometry::{Nm, Point, Rect};
 use crate::placement::{Cell, Pin};
-use crate::tech::{Layer, METAL1, METAL1_TEXT};
+use crate::tech::{Layer, METAL1, METAL1_TEXT, METAL5, METAL5_TEXT, TOPMETAL1, TOPMETAL1_TEXT};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::collections::HashMap;
 use std::path::Path;
@@ -48,7 +48,12 @@ pub fn save(cell: &Cell, path: &Path) -> Result<(), String> {
 }
 
 fn text_layer(layer: Layer) -> Option<Layer> {
-    (layer == METAL1).then_some(METAL1_TEXT)
+    match layer {
+        METAL1 => Some(METAL1_TEXT),
+        METAL5 => Some(METAL5_TEXT),
+        TOPMETAL1 => Some(TOPMETAL1_TEXT),
+        _ => None,
+    }
 }
 
 /// Labels for the pins that carry no label of their own net, each placed where no other shape of its layer lies.

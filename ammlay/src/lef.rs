@@ -2,12 +2,16 @@
 
 use crate::geometry::Nm;
 use crate::placement::Cell;
+use crate::tech::Layer;
 use lef21::{
     LefDbuPerMicron, LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefUnits,
 };
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
+
+/// Routing layers that the cells draw, from the lowest.
+const METALS: [Layer; 3] = [crate::tech::METAL1, crate::tech::METAL5, crate::tech::TOPMETAL1];
 
 fn um(nm: Nm) -> LefDecimal {
     LefDecimal::new(nm, 3).normalize()
@@ -58,17 +62,19 @@ pub fn library(cell: &Cell) -> LefLibrary {
         });
     }
 
-    // cover the rest of the metal
+    // cover the rest of the metal, layer by layer
     let pin_shapes: HashSet<_> = cell.pins.iter().map(|p| (p.layer, p.rect)).collect();
-    let obstruction: Vec<LefGeometry> = cell
-        .shapes
-        .iter()
-        .filter(|s| s.layer == crate::tech::METAL1)
-        .filter(|s| !pin_shapes.contains(&(s.layer, s.rect)))
-        .map(|s| rect(&s.rect))
-        .collect();
-    if !obstruction.is_empty() {
-        lef_macro.obs.push(layer(crate::tech::METAL1.name, obstruction));
+    for metal in METALS {
+        let obstruction: Vec<LefGeometry> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == metal)
+            .filter(|s| !pin_shapes.contains(&(s.layer, s.rect)))
+            .map(|s| rect(&s.rect))
+            .collect();
+        if !obstruction.is_empty() {
+            lef_macro.obs.push(layer(metal.name, obstruction));
+        }
     }
 
     LefLibrary {

@@ -7,6 +7,7 @@ pub mod latchup;
 pub mod lef;
 pub mod netlist;
 pub mod placement;
+pub mod pole_core;
 pub mod primitives;
 pub mod reference;
 pub mod sizes;

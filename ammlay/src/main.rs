@@ -12,8 +12,10 @@ const USAGE: &str = "usage:
   ammlay sizes [FILE]
 
 NAME is DEVICE_ROWSxCOLUMNS, with DEVICE nmos (sg13_hv_nmos) or pmos (sg13_hv_pmos), and
-_ring at its end for an array inside its guard ring; or tuning_resistor, which takes its
-device from the sizes file (--sizes, default sizing/sizes.toml).
+_ring at its end for an array inside its guard ring; mim_ROWSxCOLUMNS[_wW][_lL] for an array
+of cap_cmim units (10 um by default); tuning_resistor, which takes its device from the sizes
+file (--sizes, default sizing/sizes.toml); or pole_core, which takes the tuning resistor and
+the capacitor array from the same file.
 W is the width of one unit over all its fingers; defaults: --w 2 --l 0.5 --fingers 2.
 sizes reads the sizing package's sizes file (default sizing/sizes.toml) and prints
 the tuning resistor's device as an array name, which `ammlay build` takes.";

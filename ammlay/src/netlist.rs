@@ -1,7 +1,7 @@
 //! SPICE netlists from placement data
 
 use crate::geometry::spice_um;
-use crate::placement::{Cell, DeviceInstance};
+use crate::placement::{Capacitor, Cell, DeviceInstance};
 use std::collections::BTreeMap;
 use std::fmt;
 
@@ -17,6 +17,20 @@ pub fn device_line(device: &DeviceInstance) -> String {
         spice_um(device.w),
         spice_um(device.l),
         device.fingers
+    )
+}
+
+/// The kit's MIM capacitor, top plate first.
+pub const CAPACITOR_MODEL: &str = "cap_cmim";
+
+pub fn capacitor_line(capacitor: &Capacitor) -> String {
+    format!(
+        "X{} {} {} {CAPACITOR_MODEL} w={} l={}",
+        capacitor.name,
+        capacitor.top,
+        capacitor.bottom,
+        spice_um(capacitor.w),
+        spice_um(capacitor.l)
     )
 }
 
@@ -38,7 +52,8 @@ fn subcircuit(name: &str, ports: &[String], lines: &[String], origin: &str) -> S
 
 /// Writes the cell as a SPICE subcircuit of kit devices.
 pub fn write(cell: &Cell) -> String {
-    let lines: Vec<String> = cell.devices.iter().map(device_line).collect();
+    let mut lines: Vec<String> = cell.devices.iter().map(device_line).collect();
+    lines.extend(cell.capacitors.iter().map(capacitor_line));
     subcircuit(&cell.name, &cell.ports, &lines, "from placement data")
 }
 
@@ -86,8 +101,8 @@ pub fn parse(text: &str) -> Result<Subcircuit, NetlistError> {
                 });
             }
             (".ends", Some(_)) => return Ok(current.take().unwrap()),
-            (first, Some(sub)) if first.starts_with('x') && words.len() == 9 => {
-                let params = &words[6..];
+            (first, Some(sub)) if first.starts_with('x') && (words.len() == 9 || is_capacitor(&words)) => {
+                let params = if words.len() == 9 { &words[6..] } else { &words[4..] };
                 if !params.iter().all(|p| p.contains('=')) {
                     return Err(garbled());
                 }
@@ -100,6 +115,10 @@ pub fn parse(text: &str) -> Result<Subcircuit, NetlistError> {
         Some(sub) => Err(NetlistError::Unterminated(sub.name)),
         None => Err(NetlistError::NoSubcircuit),
     }
+}
+
+fn is_capacitor(words: &[&str]) -> bool {
+    words.len() == 6 && words[3] == CAPACITOR_MODEL
 }
 
 /// Lists how two netlists differ in ports and devices; empty when they agree.
@@ -145,6 +164,20 @@ mod tests {
         assert!(matches!(parse(".subckt a D\nXU D G\n.ends\n"), Err(NetlistError::Garbled { line: 2, .. })));
         assert!(matches!(parse(".subckt a D\n"), Err(NetlistError::Unterminated(_))));
         assert!(matches!(parse("R1 a b 1k\n"), Err(NetlistError::Garbled { line: 1, .. })));
+    }
+
+    #[test]
+    fn writes_and_reads_a_capacitor_top_plate_first() {
+        let mut cell = Cell::new("c");
+        cell.ports = vec!["TOP".into(), "BOT".into()];
+        cell.capacitors.push(Capacitor { name: "C0_0".into(), w: 10_000, l: 20_360, top: "TOP".into(), bottom: "BOT".into() });
+        let text = write(&cell);
+        println!("{text}");
+        assert!(text.contains("\nXC0_0 TOP BOT cap_cmim w=10u l=20.36u\n"), "{text}");
+        let sub = parse(&text).unwrap();
+        assert_eq!(sub.devices.keys().collect::<Vec<_>>(), ["TOP BOT cap_cmim w=10u l=20.36u"]);
+        assert!(parse(&text.replace("cap_cmim", "cap_cmimx")).is_err());
+        assert!(parse(&text.replace(" l=20.36u", " l20.36u")).is_err());
     }
 
     #[test]

@@ -31,6 +31,16 @@ pub struct DeviceInstance {
     pub bulk: String,
 }
 
+/// A cap_cmim unit with its top plate (TopMetal1) and bottom plate (Metal5) nets.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Capacitor {
+    pub name: String,
+    pub w: Nm,
+    pub l: Nm,
+    pub top: String,
+    pub bottom: String,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Role {
     Unit,
@@ -71,6 +81,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
     pub devices: Vec<DeviceInstance>,
+    pub capacitors: Vec<Capacitor>,
     pub instances: Vec<Instance>,
     pub ties: Vec<Tie>,
     pub pins: Vec<Pin>,
@@ -136,5 +147,6 @@ impl Cell {
             });
         }
         self.devices.extend(other.devices.iter().cloned());
+        self.capacitors.extend(other.capacitors.iter().cloned());
     }
 }

@@ -23,6 +23,9 @@ pub fn kit_model(device: Device) -> &'static str {
     }
 }
 
+/// Subcircuit name of the MIM capacitor in the kit's ngspice model library, whose first terminal is the top plate.
+pub const KIT_CAPACITOR: &str = "cap_cmim";
+
 fn bulk_net(device: Device) -> &'static str {
     match device {
         Device::HvNmos => "VSS",
@@ -97,6 +100,56 @@ pub fn resistor_netlist(name: &str, w: i64, l: i64, fingers: u32) -> String {
     text
 }
 
+/// What was asked of a capacitor array: unit size and count, never the placement.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct CapacitorRequest {
+    pub w: i64,
+    pub l: i64,
+    pub rows: usize,
+    pub columns: usize,
+}
+
+fn capacitor_lines(request: &CapacitorRequest, top: &str, bottom: &str) -> Vec<String> {
+    let size = format!("{KIT_CAPACITOR} w={} l={}", spice_length(request.w), spice_length(request.l));
+    let mut lines = Vec::new();
+    for r in 0..request.rows {
+        for c in 0..request.columns {
+            lines.push(format!("XC{r}_{c} {top} {bottom} {size}"));
+        }
+    }
+    lines
+}
+
+fn wrap(name: &str, ports: &str, lines: &[String]) -> String {
+    let mut text = format!("* {name}: written by ammlay from the request alone\n");
+    text += &format!(".subckt {name} {ports}\n");
+    for line in lines {
+        text += line;
+        text += "\n";
+    }
+    text += &format!(".ends {name}\n");
+    text
+}
+
+/// Writes the capacitor array that the request implies: every unit between TOP and BOT, top plate first.
+pub fn capacitor_netlist(name: &str, request: &CapacitorRequest) -> String {
+    wrap(name, "TOP BOT", &capacitor_lines(request, "TOP", "BOT"))
+}
+
+/// Writes the pole core that the request implies: the tuning resistor between its dummies, and the
+/// capacitor array with its top plate on ZN and its bottom plate on IN.
+pub fn pole_core_netlist(name: &str, resistor: (i64, i64, u32), capacitor: &CapacitorRequest) -> String {
+    let (w, l, fingers) = resistor;
+    let size = format!("{} w={} l={} ng={}", kit_model(Device::HvNmos), spice_length(w), spice_length(l), fingers);
+    let mut lines = vec![
+        format!("XDL0 VSS VSS VSS VSS {size}"),
+        format!("XRM XP VC XN VSS {size}"),
+        format!("XDR0 VSS VSS VSS VSS {size}"),
+    ];
+    lines.extend(capacitor_lines(capacitor, "ZN", "IN"));
+    wrap(name, "IN ZN XP XN VC VSS", &lines)
+}
+
 /// One subcircuit as the comparison sees it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Reading {
@@ -117,7 +170,8 @@ fn is_count(text: &str) -> bool {
     !text.is_empty() && !text.starts_with('0') && text.chars().all(|c| c.is_ascii_digit())
 }
 
-/// Reads a netlist of one subcircuit of kit MOS devices, each as `X.. d g s b model w=..u l=..u ng=..`.
+/// Reads a netlist of one subcircuit of kit devices, each MOS as `X.. d g s b model w=..u l=..u ng=..`
+/// and each capacitor as `X.. top bottom cap_cmim w=..u l=..u`.
 pub fn read(text: &str) -> Result<Reading, String> {
     let mut reading: Option<Reading> = None;
     let mut instances = BTreeSet::new();
@@ -152,14 +206,16 @@ pub fn read(text: &str) -> Result<Reading, String> {
             continue;
         }
 
-        // read a device
-        if !words[0].starts_with('X') || words.len() != 9 {
-            return Err(at("expected a device X.. D G S B MODEL w=.. l=.. ng=.."));
+        // read a MOS device or a capacitor
+        let capacitor = words.len() == 6 && words[3] == KIT_CAPACITOR;
+        if !words[0].starts_with('X') || !(words.len() == 9 || capacitor) {
+            return Err(at("expected a device X.. D G S B MODEL w=.. l=.. ng=.. or X.. TOP BOTTOM cap_cmim w=.. l=.."));
         }
         if !instances.insert(words[0]) {
             return Err(at(&format!("{} appears twice", words[0])));
         }
-        for (word, key) in words[6..].iter().zip(["w", "l", "ng"]) {
+        let parameters = if capacitor { &words[4..] } else { &words[6..] };
+        for (word, key) in parameters.iter().zip(["w", "l", "ng"]) {
             let value = word
                 .strip_prefix(key)
                 .and_then(|rest| rest.strip_prefix('='))
@@ -233,6 +289,84 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
 .ends probe
 ";
 
+    const MIM_1X2: &str = "* probe
+.subckt probe TOP BOT
+XC0_0 TOP BOT cap_cmim w=10u l=20.36u
+XC0_1 TOP BOT cap_cmim w=10u l=20.36u
+.ends probe
+";
+
+    fn mim_request(rows: usize, columns: usize) -> CapacitorRequest {
+        CapacitorRequest { w: 10_000, l: 20_360, rows, columns }
+    }
+
+    #[test]
+    fn writes_a_hand_written_capacitor_netlist() {
+        let written = capacitor_netlist("probe", &mim_request(1, 2));
+        println!("{written}");
+        assert_eq!(written.lines().skip(1).collect::<Vec<_>>(), MIM_1X2.lines().skip(1).collect::<Vec<_>>());
+        assert_eq!(compare(&written, MIM_1X2), Ok(()));
+    }
+
+    #[test]
+    fn holds_a_placed_capacitor_array_to_its_request() {
+        use crate::primitives::mim::{MimArray, MimUnit};
+        let unit = MimUnit::new(10_000, 20_360).unwrap();
+        for (rows, columns) in [(1, 1), (2, 3), (4, 4)] {
+            let cell = MimArray::new(unit, rows, columns).unwrap().build("probe", "TOP", "BOT");
+            println!("probe {rows}x{columns}");
+            assert_eq!(compare(&netlist::write(&cell), &capacitor_netlist("probe", &mim_request(rows, columns))), Ok(()));
+        }
+
+        // find a missing unit, swapped plates and a changed size
+        let cell = MimArray::new(unit, 1, 2).unwrap().build("probe", "TOP", "BOT");
+        let mut short = cell.clone();
+        short.capacitors.pop();
+        assert_eq!(compare(&netlist::write(&short), MIM_1X2).unwrap_err(), ["1x only in the request: TOP BOT cap_cmim w=10u l=20.36u"]);
+        let mut swapped = cell.clone();
+        let unit = &mut swapped.capacitors[1];
+        std::mem::swap(&mut unit.top, &mut unit.bottom);
+        assert_eq!(compare(&netlist::write(&swapped), MIM_1X2).unwrap_err().len(), 2);
+        let mut wider = cell.clone();
+        wider.capacitors[0].w = 10_005;
+        assert_eq!(compare(&netlist::write(&wider), MIM_1X2).unwrap_err().len(), 2);
+        assert!(compare(&netlist::write(&cell), &capacitor_netlist("probe", &mim_request(2, 1))).is_ok());
+        assert!(compare(&netlist::write(&cell), &capacitor_netlist("probe", &mim_request(1, 3))).is_err());
+    }
+
+    #[test]
+    fn writes_the_pole_core_from_its_request() {
+        let written = pole_core_netlist("pole_core", (11_000, 2_000, 2), &mim_request(1, 2));
+        println!("{written}");
+        let expected = "* pole_core
+.subckt pole_core IN ZN XP XN VC VSS
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
+XRM XP VC XN VSS sg13_hv_nmos w=11u l=2u ng=2
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
+XC0_0 ZN IN cap_cmim w=10u l=20.36u
+XC0_1 ZN IN cap_cmim w=10u l=20.36u
+.ends pole_core
+";
+        assert_eq!(written.lines().skip(1).collect::<Vec<_>>(), expected.lines().skip(1).collect::<Vec<_>>());
+    }
+
+    #[test]
+    fn refuses_garbled_capacitor_lines() {
+        for (from, to) in [
+            ("cap_cmim w=10u l=20.36u\nXC0_1", "cap_cmim w=10u\nXC0_1"),
+            ("cap_cmim w=10u l=20.36u\nXC0_1", "cap_cmim l=20.36u w=10u\nXC0_1"),
+            ("cap_cmim w=10u l=20.36u\nXC0_1", "cap_cmim w=10u l=20.360u\nXC0_1"),
+            ("cap_cmim w=10u l=20.36u\nXC0_1", "cap_rfcmim w=10u l=20.36u\nXC0_1"),
+            ("XC0_1 TOP BOT", "XC0_0 TOP BOT"),
+            ("XC0_1 TOP BOT", "XC0_1 TOP BOT VSS"),
+        ] {
+            let garbled = MIM_1X2.replacen(from, to, 1);
+            assert_ne!(garbled, MIM_1X2, "{from}");
+            println!("garbled: {to:?}");
+            assert!(read(&garbled).is_err(), "{to}");
+        }
+    }
+
     #[test]
     fn writes_lengths_in_micrometres() {
         for (nm, text) in [(2000, "2u"), (450, "0.45u"), (455, "0.455u"), (300, "0.3u"), (12_005, "12.005u")] {
@@ -287,6 +421,7 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
         let sizes = crate::sizes::Sizes {
             tuning_resistor: UnitMos::new(Device::HvNmos, 11_000, 2_000, 2).unwrap(),
             capacitor_af: 10_000_000,
+            capacitor_array: None,
         };
         let mut cell = crate::tuning_resistor::build(&sizes).unwrap();
         assert_eq!(compare(&netlist::write(&cell), RESISTOR), Ok(()));

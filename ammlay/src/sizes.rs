@@ -15,6 +15,16 @@ pub struct Sizes {
     pub tuning_resistor: UnitMos,
     /// Capacitance in attofarads, so that it stays an integer.
     pub capacitor_af: i64,
+    /// the capacitor's array, when the sizes file gives it
+    pub capacitor_array: Option<CapacitorArray>,
+}
+
+/// The capacitor as square units of one side in rows and columns.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct CapacitorArray {
+    pub unit: Nm,
+    pub rows: usize,
+    pub columns: usize,
 }
 
 impl Sizes {
@@ -64,8 +74,24 @@ pub fn parse(text: &str) -> Result<Sizes, String> {
         return Err(format!("capacitor.c_pf is {c_pf}, outside 0 to 1000 pF"));
     }
     let capacitor_af = (c_pf * 1e6).round() as i64;
+    let capacitor_array = array(capacitor)?;
 
-    Ok(Sizes { tuning_resistor, capacitor_af })
+    Ok(Sizes { tuning_resistor, capacitor_af, capacitor_array })
+}
+
+/// Reads unit_um, rows and columns of [capacitor]: all three or none.
+fn array(capacitor: &toml::Table) -> Result<Option<CapacitorArray>, String> {
+    let keys = ["unit_um", "rows", "columns"];
+    if keys.iter().all(|key| !capacitor.contains_key(*key)) {
+        return Ok(None);
+    }
+    let unit = length(capacitor, "capacitor", "unit_um")?;
+    let count = |key: &str| match capacitor.get(key) {
+        Some(toml::Value::Integer(count)) if *count > 0 && *count <= u32::MAX as i64 => Ok(*count as usize),
+        Some(_) => Err(format!("capacitor.{key} is not a positive whole number")),
+        None => Err(format!("capacitor.{key} is missing")),
+    };
+    Ok(Some(CapacitorArray { unit, rows: count("rows")?, columns: count("columns")? }))
 }
 
 fn section<'a>(table: &'a toml::Table, name: &str) -> Result<&'a toml::Table, String> {
@@ -124,6 +150,27 @@ mod tests {
         assert_eq!(sizes.tuning_resistor.fingers, 2);
         assert_eq!(sizes.capacitor_af, 10_000_000);
         assert_eq!(sizes.tuning_resistor_cell(), "nmos_1x1_w11_l2_nf2");
+    }
+
+    #[test]
+    fn reads_the_capacitor_array_when_given() {
+        assert_eq!(parse(GOOD).unwrap().capacitor_array, None);
+        let text = GOOD.replace("c_pf = 10.0\n", "c_pf = 10.0\nunit_um = 20.36\nrows = 4\ncolumns = 3\n");
+        let array = parse(&text).unwrap().capacitor_array.unwrap();
+        assert_eq!((array.unit, array.rows, array.columns), (20_360, 4, 3));
+        for (bad, says) in [
+            (text.replace("rows = 4\n", ""), "capacitor.rows is missing"),
+            (text.replace("unit_um = 20.36\n", ""), "capacitor.unit_um is missing"),
+            (text.replace("columns = 3", "columns = 3.0"), "capacitor.columns is not"),
+            (text.replace("rows = 4", "rows = 0"), "capacitor.rows is not"),
+            (text.replace("unit_um = 20.36", "unit_um = \"20.36\""), "unit_um is not a number"),
+            (text.replace("unit_um = 20.36", "unit_um = -20.36"), "not a positive length"),
+            (text.replace("unit_um = 20.36", "unit_um = 20.3604"), "finer than 1 nm"),
+        ] {
+            let error = parse(&bad).expect_err(&bad);
+            println!("{error}");
+            assert!(error.contains(says), "{error} does not say {says}");
+        }
     }
 
     #[test]

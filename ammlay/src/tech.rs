@@ -22,8 +22,17 @@ pub const METAL1_TEXT: Layer = Layer { name: "Metal1.text", number: 8, datatype:
 pub const PSD: Layer = Layer { name: "pSD", number: 14, datatype: 0 };
 pub const NWELL: Layer = Layer { name: "NWell", number: 31, datatype: 0 };
 pub const THICKGATEOX: Layer = Layer { name: "ThickGateOx", number: 44, datatype: 0 };
+pub const MIM: Layer = Layer { name: "MIM", number: 36, datatype: 0 };
+pub const METAL5: Layer = Layer { name: "Metal5", number: 67, datatype: 0 };
+pub const METAL5_TEXT: Layer = Layer { name: "Metal5.text", number: 67, datatype: 25 };
+pub const TOPVIA1: Layer = Layer { name: "TopVia1", number: 125, datatype: 0 };
+pub const TOPMETAL1: Layer = Layer { name: "TopMetal1", number: 126, datatype: 0 };
+pub const TOPMETAL1_TEXT: Layer = Layer { name: "TopMetal1.text", number: 126, datatype: 25 };
 
-pub const LAYERS: &[Layer] = &[ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, PSD, NWELL, THICKGATEOX];
+pub const LAYERS: &[Layer] = &[
+    ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, PSD, NWELL, THICKGATEOX, MIM, METAL5, METAL5_TEXT, TOPVIA1, TOPMETAL1,
+    TOPMETAL1_TEXT,
+];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
@@ -97,6 +106,22 @@ rule!(M1_B, "M1.b", "5.16 Metal1", Space, 180, "Metal1 space");
 rule!(M1_C1, "M1.c1", "5.16 Metal1", Enclosure, 50, "Metal1 endcap enclosure of Cont");
 rule!(M1_D, "M1.d", "5.16 Metal1", Area, 90_000, "Metal1 area");
 rule!(M1_E, "M1.e", "5.16 Metal1", Space, 220, "Metal1 space beside a line wider than 0.3 um");
+rule!(M5_A, "M5.a", "5.17 Metaln", Width, 200, "Metal5 width");
+rule!(M5_B, "M5.b", "5.17 Metaln", Space, 210, "Metal5 space or notch");
+rule!(TV1_A, "TV1.a", "5.21 TopVia1", Width, 420, "TopVia1 width (exact)");
+rule!(TV1_B, "TV1.b", "5.21 TopVia1", Space, 420, "TopVia1 space");
+rule!(TV1_C, "TV1.c", "5.21 TopVia1", Enclosure, 100, "Metal5 enclosure of TopVia1");
+rule!(TV1_D, "TV1.d", "5.21 TopVia1", Enclosure, 420, "TopMetal1 enclosure of TopVia1");
+rule!(TM1_A, "TM1.a", "5.22 TopMetal1", Width, 1640, "TopMetal1 width");
+rule!(TM1_B, "TM1.b", "5.22 TopMetal1", Space, 1640, "TopMetal1 space or notch");
+rule!(MIM_A, "MIM.a", "6.11 MIM", Width, 1140, "MIM width");
+rule!(MIM_B, "MIM.b", "6.11 MIM", Space, 600, "MIM space");
+rule!(MIM_C, "MIM.c", "6.11 MIM", Enclosure, 600, "Metal5 enclosure of MIM");
+rule!(MIM_D, "MIM.d", "6.11 MIM", Enclosure, 360, "MIM enclosure of TopVia1");
+rule!(MIM_E, "MIM.e", "6.11 MIM", Space, 600, "TopMetal1 space to MIM");
+rule!(MIM_F, "MIM.f", "6.11 MIM", Area, 1_300_000, "MIM area of one device");
+rule!(MIM_G, "MIM.g", "6.11 MIM", Area, 5_625_000_000, "largest MIM area of one device");
+rule!(MIM_GR, "MIM.gR", "6.11 MIM", Area, 174_800_000_000, "largest total MIM area of a chip (recommended)");
 rule!(LU_A, "LU.a", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from P+Activ in NWell to an NWell tie");
 rule!(LU_B, "LU.b", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from N+Activ in PWell to a substrate tie");
 rule!(LU_D, "LU.d", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 6_000, "extension of tie Activ beyond Cont");
@@ -104,7 +129,8 @@ rule!(LU_D, "LU.d", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDi
 pub const RULES: &[Rule] = &[
     NW_C1, NW_E1, NW_F1, ACT_A, ACT_B, ACT_C, ACT_E, TGO_A, TGO_C, TGO_F, GAT_A3, GAT_A4, GAT_B,
     GAT_C, GAT_D, PSD_A, PSD_B, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, PSD_L, CNT_A, CNT_B,
-    CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, CNT_G2, M1_A, M1_B, M1_C1, M1_D, M1_E, LU_A, LU_B, LU_D,
+    CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, CNT_G2, M1_A, M1_B, M1_C1, M1_D, M1_E, M5_A, M5_B, TV1_A, TV1_B, TV1_C,
+    TV1_D, TM1_A, TM1_B, MIM_A, MIM_B, MIM_C, MIM_D, MIM_E, MIM_F, MIM_G, MIM_GR, LU_A, LU_B, LU_D,
 ];
 
 // bound every request, so that no coordinate nears the 32-bit range of GDS

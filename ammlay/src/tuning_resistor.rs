@@ -117,7 +117,7 @@ mod tests {
     #[test]
     fn refuses_a_unit_that_no_tie_can_reach() {
         let unit = UnitMos::new(Device::HvNmos, 19_000, 2_000, 1).unwrap();
-        let sizes = Sizes { tuning_resistor: unit, capacitor_af: 10_000_000 };
+        let sizes = Sizes { tuning_resistor: unit, capacitor_af: 10_000_000, capacitor_array: None };
         assert!(build(&sizes).unwrap_err().contains("LU.b"));
     }
 }

@@ -18,11 +18,23 @@ fn deck_value(text: &str, key: &str) -> Option<f64> {
     rest[..end].trim().parse().ok()
 }
 
+/// The deck's key of a rule: Metal(n) rules stand as Mn, and the MIM rules as Mim.
+fn deck_key(name: &str) -> String {
+    let key = name.replace('.', "_");
+    if let Some(rest) = key.strip_prefix("M5_") {
+        format!("Mn_{rest}")
+    } else if let Some(rest) = key.strip_prefix("MIM_") {
+        format!("Mim_{rest}")
+    } else {
+        key
+    }
+}
+
 #[test]
 fn every_rule_equals_the_kit_deck() {
     let text = deck_values();
     for rule in RULES {
-        let key = rule.name.replace('.', "_");
+        let key = deck_key(rule.name);
         println!("rule {} against {key}", rule.name);
         let kit = deck_value(&text, &key).unwrap_or_else(|| panic!("the kit's deck has no value for {key}"));
 
@@ -35,6 +47,16 @@ fn every_rule_equals_the_kit_deck() {
         let expected = (kit * scale).round() as i64;
         assert_eq!(rule.value, expected, "{} is {} in the table, {kit} in the kit's deck", rule.name, rule.value);
     }
+}
+
+#[test]
+fn names_the_deck_keys() {
+    assert_eq!(deck_key("Cnt.c"), "Cnt_c");
+    assert_eq!(deck_key("M5.a"), "Mn_a");
+    assert_eq!(deck_key("M1.a"), "M1_a");
+    assert_eq!(deck_key("MIM.gR"), "Mim_gR");
+    assert_eq!(deck_key("TV1.d"), "TV1_d");
+    assert_eq!(deck_key("TM1.b"), "TM1_b");
 }
 
 #[test]

@@ -30,7 +30,7 @@ def folders(tmp_path, design):
 def test_unchanged_files_are_met(folders):
     print("check: committed files equal to a fresh run")
     committed, fresh = folders
-    for relative in (writer.SIZES, writer.CELL):
+    for relative in (writer.SIZES, writer.CELL, writer.POLE_CORE_CELL):
         assert command.compare(committed, fresh, relative).status == "met"
     assert command.compare(committed, fresh, writer.DOC, ignoring=command.RUN_LINE).status == "met"
 
@@ -57,6 +57,25 @@ def test_changed_cell_missing_file_and_extra_line_fail(folders):
     (committed / writer.SIZES).unlink()
     item = command.compare(committed, fresh, writer.SIZES)
     assert item.failed and "missing" in item.text
+
+
+def test_changed_pole_core_fails(folders, design):
+    print("check: a pole core with one unit less, one of another side and a missing file")
+    committed, fresh = folders
+    path = committed / writer.POLE_CORE_CELL
+    original = path.read_text()
+    path.write_text(original.replace("XC16 ZN IN cap_cmim w=20.36u l=20.36u\n", ""))
+    item = command.compare(committed, fresh, writer.POLE_CORE_CELL)
+    assert item.failed and "cells/pole_core.spice would change" in item.text
+    path.write_text(original.replace("XC7 ZN IN cap_cmim w=20.36u", "XC7 ZN IN cap_cmim w=20.4u"))
+    assert command.compare(committed, fresh, writer.POLE_CORE_CELL).failed
+    path.unlink()
+    assert command.compare(committed, fresh, writer.POLE_CORE_CELL).failed
+
+    # the whole verdict fails on it
+    items = command.verdicts(design, synthetic_results(design), committed, fresh, set())
+    failures = [item.text for item in items if item.failed]
+    assert failures == ["cells/pole_core.spice is missing; run make sizing"]
 
 
 def test_doc_differs_only_in_its_run_line(folders):

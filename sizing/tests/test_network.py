@@ -9,8 +9,8 @@ from sizing import corners, f0, network, spice
 
 # hand figures of the tt point, W/L = 11/2 in 2 fingers, VC = AGND + 1.30 V, C = 10 pF
 R_M_OHM = 5180.434
-C_F = 9.999405e-12
-HAND_F0_HZ = 6.1448e6
+C_F = 10.000832e-12
+HAND_F0_HZ = 6.14395e6
 
 # cap_cmim at cap_typ, 1.5 fF/um2 and 40 aF/um of perimeter
 AREA_F_PER_UM2 = 1.5e-15
@@ -68,6 +68,36 @@ def test_capacitor_units():
             network.capacitor(bad)
 
 
+def test_pole_core_array():
+    print("the pole core's 4 x 4 array for 10 pF, and arrays the rules refuse")
+    unit = network.array(10.0)
+    assert (unit.rows, unit.columns, unit.count) == (4, 4, 16)
+    assert unit.unit_um == 20.36
+    by_hand = 16 * (AREA_F_PER_UM2 * 20.36**2 + PERIMETER_F_PER_UM * 4 * 20.36)
+    assert unit.typical_f == pytest.approx(by_hand, rel=1e-9, abs=0)
+    assert abs(by_hand / 10e-12 - 1) < 0.005
+
+    # one grid step either side of 20.36 um is further from 10 pF
+    for side in (20.355, 20.365):
+        other = 16 * (AREA_F_PER_UM2 * side**2 + PERIMETER_F_PER_UM * 4 * side)
+        assert abs(other - 10e-12) > abs(by_hand - 10e-12)
+
+    # MIM.g allows 5625 um2, so one 75 um unit holds 8.4495 pF and 8.46 pF is refused
+    assert network.array(8.4495, 1, 1).unit_um == 75.0
+    with pytest.raises(ValueError, match="outside"):
+        network.array(8.46, 1, 1)
+    with pytest.raises(ValueError, match="outside"):
+        network.array(10.0, 1, 1)
+
+    # arrays that are not square or empty
+    for rows, columns in ((4, 3), (3, 4), (0, 0), (-4, -4), (4.0, 4.0), (True, True)):
+        with pytest.raises(ValueError):
+            network.array(10.0, rows, columns)
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(ValueError):
+            network.array(bad)
+
+
 def test_kit_terms_missing_or_garbled(tmp_path):
     print("cap_cmim terms from the kit, from an empty folder and from garbled files")
     assert network.mim_terms() == (AREA_F_PER_UM2, PERIMETER_F_PER_UM)
@@ -86,7 +116,7 @@ def test_capacitance_follows_the_corner():
     at_hot = network.capacitance(hot, 10.0)
     print(f"C = {at_typical * 1e12:.4f} pF at tt, {at_hot * 1e12:.4f} pF at ss hot")
     assert at_typical == pytest.approx(C_F, rel=1e-4, abs=0)
-    area_part = 2 * AREA_F_PER_UM2 * 57.68**2
+    area_part = 16 * AREA_F_PER_UM2 * 20.36**2
     assert at_hot == pytest.approx((1.1 * area_part + (C_F - area_part)), rel=0.001, abs=0)
 
 
@@ -96,8 +126,9 @@ def test_deck_devices():
     lines = text.splitlines()
     assert lines[0].startswith("Tuning network")
     assert "XRM xp vc xn 0 sg13_hv_nmos w=11u l=2u ng=2" in lines
-    assert lines.count("XC1 zn in cap_cmim w=57.680u l=57.680u") == 1
-    assert lines.count("XC2 zn in cap_cmim w=57.680u l=57.680u") == 1
+    for i in range(1, 17):
+        assert lines.count(f"XC{i} zn in cap_cmim w=20.360u l=20.360u") == 1
+    assert not any(line.startswith("XC17") for line in lines)
     assert not any(" m=" in line for line in lines)
     assert "ac dec 60 1000 2e+08" in lines
 
@@ -170,3 +201,46 @@ def test_bad_device_raises():
     for w_um, l_um, fingers in ((0, 2, 2), (11, -2, 2), (11, 2, 0), (11, 2, 1.5)):
         with pytest.raises(ValueError):
             network.deck(typical(), w_um, l_um, fingers, 1.30, 10.0)
+
+
+def core_netlist(folder, device="XRM XP VC XN VSS sg13_hv_nmos w=11u l=2u ng=2", count=16):
+    lines = [".subckt core IN ZN XP XN VC VSS", device]
+    lines += [f"XC{i + 1} ZN IN cap_cmim w=20.36u l=20.36u" for i in range(count)]
+    path = folder / "core.spice"
+    path.write_text("\n".join(lines + [".ends core"]) + "\n")
+    return path
+
+
+def test_core_deck_matches_the_plain_network(tmp_path):
+    print("a pole core netlist at the tt point against the plain deck's hand figures")
+    path = core_netlist(tmp_path)
+    text = network.core_deck(typical(), path, "core", 1.30)
+    assert f".include {path.resolve()}" in text.splitlines()
+    assert "XCORE in zn xp xn vc 0 core" in text.splitlines()
+    result = network.simulate_core(typical(), path, "core", 1.30, C_F)
+    print(f"R_M = {result.r_m_ohm:.1f} ohm, f0 = {result.f0_hz / 1e6:.4f} MHz, error {result.error_pct:+.3f} %")
+    assert result.r_m_ohm == pytest.approx(R_M_OHM, rel=1e-4)
+    assert result.expected_hz == pytest.approx(HAND_F0_HZ, rel=1e-4)
+    assert result.f0_hz == pytest.approx(HAND_F0_HZ, rel=0.001)
+    assert result.operating_point["vc_v"] == pytest.approx(1.65 + 1.30, abs=1e-6)
+
+
+def test_core_resistance_follows_the_device(tmp_path):
+    print("R_M of a core with twice the width, and of a core whose device misses XN")
+    point = {"in_v": 1.65, "zn_v": 1.65, "xp_v": 1.65, "xn_v": 1.65, "vc_v": 2.95}
+    wide = core_netlist(tmp_path, "XRM XP VC XN VSS sg13_hv_nmos w=22u l=2u ng=4")
+    assert network.core_resistance(typical(), wide, "core", point) == pytest.approx(R_M_OHM / 2, rel=0.01)
+    open_device = core_netlist(tmp_path, "XRM XP VC NC VSS sg13_hv_nmos w=11u l=2u ng=2")
+    with pytest.raises(spice.SimulationError):
+        network.core_resistance(typical(), open_device, "core", point)
+
+
+def test_core_refuses_no_capacitance_and_an_offset(tmp_path):
+    print("a core with C = 0 given, and a core whose device sits on ZN, which offsets the operating point")
+    path = core_netlist(tmp_path)
+    for bad in (0.0, -1e-12, float("nan")):
+        with pytest.raises(ValueError):
+            network.simulate_core(typical(), path, "core", 1.30, bad)
+    leaky = core_netlist(tmp_path, "XRM XP VC XN VSS sg13_hv_nmos w=11u l=2u ng=2\nRLEAK ZN VSS 1meg")
+    with pytest.raises(spice.SimulationError, match="zn_offset_v"):
+        network.simulate_core(typical(), leaky, "core", 1.30, C_F)

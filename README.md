@@ -35,7 +35,9 @@ A cell name is `DEVICE_ROWSxCOLUMNS`, where DEVICE is `nmos` (sg13_hv_nmos) or `
 
 These bounds keep every coordinate of a cell within 1 m of its origin (xy.max), well inside the 32-bit coordinates of GDS. The build checks every coordinate against xy.max as well, before it writes anything.
 
-The name `tuning_resistor` builds the section's tuning resistor (see The tuning resistor below) from the sizes file that `--sizes` names, `sizing/sizes.toml` by default. A missing or unreadable sizes file, or a device in it that the bounds above refuse, fails the build.
+The name `tuning_resistor` builds the section's tuning resistor (see The tuning resistor below) from the sizes file that `--sizes` names, `sizing/sizes.toml` by default. A missing or unreadable sizes file, or a device in it that the bounds above refuse, fails the build. The name `pole_core` builds the pole core (see The pole core below) from the same file.
+
+A capacitor array is named `mim_ROWSxCOLUMNS`, as in `mim_2x3`, with 10 um square units. The name may carry the unit's sides, as in `mim_4x4_w20p36_l20p36`. See Capacitor arrays below for its bounds.
 
 `ammlay sizes [FILE]` reads the sizing package's sizes file (`sizing/sizes.toml` by default), checks the tuning resistor's W, L and fingers against the bounds above, and prints the cell name that builds it as one unit (such as `nmos_1x1_w11_l2_nf2`) and C in aF.
 
@@ -55,6 +57,29 @@ The tiler refuses an array that it cannot keep within LU.a or LU.b, which happen
 
 The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p45_nf1) hold both netlists to a fixed text, and the ring tiles of the same names to the same text under their own names. `cargo test` also checks each of their model and parameter names against the kit's HV MOS model library under `PDK_ROOT` (`/opt/pdk` when it is unset), and fails when that library is missing.
 
+## Capacitor arrays
+
+A capacitor array holds rows by columns of cap_cmim units, every top plate on `TOP` and every bottom plate on `BOT`. The units lie over one Metal5 plate, which is the bottom plate of all of them. One TopMetal1 plate covers the units and the spaces between them and ends on the outer edges of the outer units, so it joins every top plate through the TopVia1 squares over each unit. Each plate has its pin beyond the array, with its label there: `TOP` on a strip of TopMetal1 above the array and `BOT` on a strip of Metal5 below it. The `BOT` label must stay off the units, because Magic would give a Metal5 label over a MIM unit to the top plate.
+
+| Figure | Value | Rule |
+|---|---|---|
+| space between units | 0.6 um | MIM.b |
+| Metal5 beyond the units | 0.6 um | MIM.c |
+| TopVia1 squares | 0.42 um, 0.42 um apart | TV1.a, TV1.b |
+| TopVia1 inside a unit's edge | 0.42 um, the larger of MIM.d and TV1.d, because the TopMetal1 ends at the outer units' edges | MIM.d, TV1.d |
+| depth of each pin strip | 1.64 um | TM1.a |
+
+The array has no dummy units, no ring and no substrate tie. Its units are in parallel as one capacitor, so no ratio between units needs matching, and the edge units' larger fringe only adds to the total C, which the extraction measures. The Metal5 plate lies under the whole array, so it shields the top plate from the substrate, and the pole core puts the bottom plate on IN, which a low impedance drives.
+
+| Input | Refused when |
+|---|---|
+| unit side | below 1.14 um (MIM.a) or 1.64 um (TM1.a, the TopMetal1 over one unit), or off the 5 nm grid |
+| unit area | below 1.3 um2 (MIM.f) or above 5625 um2 (MIM.g) |
+| rows, columns | zero, above 256 (rows.max, columns.max), or not a number |
+| total MIM area | above 174800 um2 (MIM.gR, the kit's recommended limit for a chip) |
+
+The build holds the netlister's output to a request-side netlist written from the unit size and count alone, with every unit as `TOP BOT cap_cmim w=.. l=..`, the top plate first as in the kit's model. The fault `mim_spacing_cut` of `signoff/tiles.toml` cuts the space between units to 0.5 um in a copy of the crate, and signoff's faults check requires the kit's DRC to fail on it.
+
 ## Guard rings
 
 A ring tile is its plain array inside a guard ring of the bulk's kind. An nmos array gets a substrate ring, a p+ tie of Activ in pSD on `VSS`. A pmos array gets an N-well ring, an n+ tie of Activ without pSD on `VDD`, and the array's NWell grows to enclose the ring by NW.e1. ThickGateOx covers the ring as it covers the ties inside. The ring's Metal1 carries the bulk's pins and label, and Metal1 bridges join it to the array's tie strips and spines, so the whole bulk net is one piece of metal. A ring adds no device, so a ring tile has the netlist and the ports of its plain tile.
@@ -72,7 +97,7 @@ Each side is one rectangle per layer, and the bottom and top sides run over the 
 
 ## The ring and dummy check
 
-Extraction sees neither a guard ring nor a dummy, so `make ring-check` runs the project's own check, `scripts/ring_check.py`, on every GDS under `build/` after `make build`, and CI runs it too. It reads the GDS alone, never the placement data. A cell whose name ends in `_ring`, and the tuning resistor, must have a closed loop of tie diffusion with its implant, contacts and Metal1 around every gate, a substrate ring for nmos and an N-well ring for pmos. In every cell, each row of devices must begin and end with a dummy, whose gate, drain and source are joined through Metal1 to the bulk's metal, and no other device may be one. The check prints one line for each cell that passes and one line for each problem, with the cell and the place in um, and fails on a missing, empty or unreadable GDS. The faults `guard_ring_gap` and `missing_dummy` of `signoff/tiles.toml` plant an open ring and a missing dummy in a copy of the crate, and signoff's faults check requires this check to fail on each.
+Extraction sees neither a guard ring nor a dummy, so `make ring-check` runs the project's own check, `scripts/ring_check.py`, on every GDS under `build/` after `make build`, and CI runs it too. It reads the GDS alone, never the placement data. A cell whose name ends in `_ring`, and the tuning resistor, must have a closed loop of tie diffusion with its implant, contacts and Metal1 around every gate, a substrate ring for nmos and an N-well ring for pmos. In every cell, each row of devices must begin and end with a dummy, whose gate, drain and source are joined through Metal1 to the bulk's metal, and no other device may be one. A capacitor array holds no MOS device, so it has no ring to require and no row to close. The check passes it under `--ring none`, saying that it holds no MOS device and how many MIM units, and fails it under any other ring. The check prints one line for each cell that passes and one line for each problem, with the cell and the place in um, and fails on a missing, empty or unreadable GDS. The faults `guard_ring_gap` and `missing_dummy` of `signoff/tiles.toml` plant an open ring and a missing dummy in a copy of the crate, and signoff's faults check requires this check to fail on each.
 
 ## The tuning resistor
 
@@ -87,13 +112,25 @@ Extraction sees neither a guard ring nor a dummy, so `make ring-check` runs the 
 
 The build holds the netlister's output to a request-side netlist with the device XP VC XN VSS and the two shorted dummies. signoff's LVS drops the dummies and matches the one device with the schematic. Source and drain are interchangeable in LVS, so a GDS with the XP and XN labels exchanged passes it, and only the read-back test of the labels finds such a fault.
 
+## The pole core
+
+`pole_core` places the tuning resistor, inside its substrate ring, beside a capacitor array whose unit side, rows and columns come from the sizes file (`[capacitor]`, keys `unit_um`, `rows` and `columns`). The capacitor lies 1.64 um (TM1.b) to the right of the resistor's ring, and no net joins the two, so each keeps its own pins. A sizes file without the three keys, with only some of them, or with a unit that the bounds above refuse fails the build. Its ports follow the sizing package's schematic `cells/pole_core.spice`, which is written apart from the layout.
+
+| Port | Terminal | Label |
+|---|---|---|
+| IN | the capacitor's bottom plate | on the Metal5 strip below the array |
+| ZN | the capacitor's top plate | on the TopMetal1 strip above the array |
+| XP, XN, VC, VSS | as in the tuning resistor | Metal1 |
+
+The build holds the netlister's output to a request-side netlist with the tuning resistor, its two dummies and every capacitor unit as `ZN IN cap_cmim`. `signoff extract signoff/allpass.toml pole_core` writes its extracted netlist to `build/extracted/pole_core.spice`.
+
 ## Sign-off configurations
 
 | Configuration | Cells | Bench |
 |---|---|---|
-| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), with LEF abstracts | `tiles_dc` |
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), and capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles |
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
-| `signoff/allpass.toml` | the all-pass section, with the locked specification, and the tuning resistor's layout (drc, lvs, pex and lef) | none yet |
+| `signoff/allpass.toml` | the all-pass section, with the locked specification, and the layouts of the tuning resistor and the pole core (drc, lvs, pex and lef) | none yet |
 
 Both tile benches bias every unit of every extracted array at VGS = VDS = 1.65 V and compare its drain current with a kit device of the same size in the same deck. Row T1 allows 1 %. The decks and the cell lists are written by `benches/gen_tiles_dc.py`, and `make test` fails when a committed deck or a configuration's cell list differs from what the script gives.
 

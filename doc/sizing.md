@@ -10,11 +10,14 @@ The tuning network is the triode NMOS R_M between XP and XN and the capacitor C 
 |---|---|
 | triode device | sg13_hv_nmos, W/L = 11/2 um, 2 fingers |
 | C | 10 pF, 6667 um2 of cap_cmim |
+| capacitor array | 4 x 4 cap_cmim units of 20.36 um, 10.0008 pF at cap_typ |
 | VC range | AGND + 1.06 V to VDD |
 | corner that sets W | ss_hot |
 | corner that sets VC_MIN | ff_hot_low |
 
 The package writes these values to sizing/sizes.toml, which the schematic templates and ammlay read, and the tuning resistor's schematic to cells/tuning_resistor.spice. The subcircuit's ports are XP, XN, VC and VSS, and VSS is the bulk.
+
+The capacitor is a square array of square cap_cmim units. The package solves the unit's side on the 5 nm grid from the kit's area and perimeter terms at cap_typ, so that the array holds C within 0.5 %, and refuses a unit outside the kit's MIM size rules. It writes the pole core's schematic to cells/pole_core.spice, with the ports IN, ZN, XP, XN, VC and VSS. The tuning resistor's device lies between XP and XN, and every capacitor unit has its top plate on ZN and its bottom plate on IN. The sizing testbench below uses the same array.
 
 ### Device data
 
@@ -68,56 +71,56 @@ R_M from .op is 1/gds of the device data. R_M from equation (3) uses the best of
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
 | VC_MIN | 1.0600 | 21.504 | 23.200 | +7.9 | 1.480 | 1.480 | +0.00 |
-| 5 MHz setting | 1.2482 | 6.366 | 6.022 | -5.4 | 5.001 | 5.001 | +0.00 |
-| VC = VDD | 1.6500 | 2.163 | 2.333 | +7.9 | 14.718 | 14.718 | +0.00 |
+| 5 MHz setting | 1.2482 | 6.366 | 6.022 | -5.4 | 5.000 | 5.000 | +0.00 |
+| VC = VDD | 1.6500 | 2.163 | 2.333 | +7.9 | 14.716 | 14.716 | +0.00 |
 
 ### ss_cold (ss, 2.97 V, -40 C, cap_wcs)
 
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
 | VC_MIN | 1.0600 | 44.210 | 50.936 | +15.2 | 0.655 | 0.655 | +0.00 |
-| 5 MHz setting | 1.2945 | 5.787 | 5.753 | -0.6 | 5.002 | 5.002 | +0.00 |
-| VC = VDD | 1.4850 | 2.902 | 3.343 | +15.2 | 9.977 | 9.977 | +0.00 |
+| 5 MHz setting | 1.2945 | 5.787 | 5.753 | -0.6 | 5.003 | 5.003 | +0.00 |
+| VC = VDD | 1.4850 | 2.902 | 3.343 | +15.2 | 9.979 | 9.979 | +0.00 |
 
 ### ss_hot (ss, 2.97 V, 125 C, cap_wcs)
 
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
 | VC_MIN | 1.0600 | 19.443 | 20.017 | +3.0 | 1.488 | 1.488 | +0.00 |
-| 5 MHz setting | 1.3450 | 5.787 | 5.803 | +0.3 | 4.999 | 4.999 | +0.00 |
-| VC = VDD | 1.4850 | 4.180 | 4.303 | +3.0 | 6.922 | 6.922 | +0.00 |
+| 5 MHz setting | 1.3450 | 5.787 | 5.803 | +0.3 | 5.000 | 5.000 | +0.00 |
+| VC = VDD | 1.4850 | 4.180 | 4.303 | +3.0 | 6.924 | 6.924 | +0.00 |
 
 ### ff_cold (ff, 3.63 V, -40 C, cap_bcs)
 
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
-| VC_MIN | 1.0600 | 19.702 | 22.387 | +13.6 | 1.795 | 1.795 | +0.00 |
-| 5 MHz setting | 1.1856 | 7.074 | 6.231 | -11.9 | 5.001 | 5.001 | +0.00 |
-| VC = VDD | 1.8150 | 1.188 | 1.350 | +13.6 | 29.775 | 29.775 | +0.00 |
+| VC_MIN | 1.0600 | 19.702 | 22.387 | +13.6 | 1.794 | 1.794 | +0.00 |
+| 5 MHz setting | 1.1856 | 7.074 | 6.231 | -11.9 | 4.998 | 4.998 | +0.00 |
+| VC = VDD | 1.8150 | 1.188 | 1.350 | +13.6 | 29.759 | 29.760 | +0.00 |
 
 ### ff_hot (ff, 3.63 V, 125 C, cap_bcs)
 
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
-| VC_MIN | 1.0600 | 13.438 | 13.801 | +2.7 | 2.631 | 2.631 | +0.00 |
-| 5 MHz setting | 1.2022 | 7.074 | 6.889 | -2.6 | 4.998 | 4.998 | +0.00 |
-| VC = VDD | 1.8150 | 2.124 | 2.182 | +2.7 | 16.640 | 16.640 | +0.00 |
+| VC_MIN | 1.0600 | 13.438 | 13.801 | +2.7 | 2.629 | 2.629 | +0.00 |
+| 5 MHz setting | 1.2022 | 7.074 | 6.889 | -2.6 | 4.995 | 4.995 | +0.00 |
+| VC = VDD | 1.8150 | 2.124 | 2.182 | +2.7 | 16.631 | 16.631 | +0.00 |
 
 ### ff_cold_low (ff, 2.97 V, -40 C, cap_bcs)
 
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
-| VC_MIN | 1.0600 | 10.983 | 11.600 | +5.6 | 3.220 | 3.220 | +0.00 |
-| 5 MHz setting | 1.1240 | 7.074 | 6.770 | -4.3 | 5.001 | 5.001 | +0.00 |
-| VC = VDD | 1.4850 | 1.916 | 2.023 | +5.6 | 18.464 | 18.464 | +0.00 |
+| VC_MIN | 1.0600 | 10.983 | 11.600 | +5.6 | 3.219 | 3.219 | +0.00 |
+| 5 MHz setting | 1.1240 | 7.074 | 6.770 | -4.3 | 4.998 | 4.998 | +0.00 |
+| VC = VDD | 1.4850 | 1.916 | 2.023 | +5.6 | 18.455 | 18.455 | +0.00 |
 
 ### ff_hot_low (ff, 2.97 V, 125 C, cap_bcs)
 
 | Setting | VC - AGND (V) | R_M from .op (kohm) | R_M from equation (3) (kohm) | Equation (3) error (%) | 2/(2 pi R_M C) (MHz) | f0 (MHz) | f0 error (%) |
 |---|---|---|---|---|---|---|---|
-| VC_MIN | 1.0600 | 9.589 | 9.702 | +1.2 | 3.687 | 3.687 | +0.00 |
-| 5 MHz setting | 1.1354 | 7.074 | 7.004 | -1.0 | 4.997 | 4.998 | +0.00 |
-| VC = VDD | 1.4850 | 3.025 | 3.061 | +1.2 | 11.685 | 11.685 | +0.00 |
+| VC_MIN | 1.0600 | 9.589 | 9.702 | +1.2 | 3.685 | 3.685 | +0.00 |
+| 5 MHz setting | 1.1354 | 7.074 | 7.004 | -1.0 | 4.995 | 4.995 | +0.00 |
+| VC = VDD | 1.4850 | 3.025 | 3.061 | +1.2 | 11.679 | 11.679 | +0.00 |
 
 ## Equation (3)
 
