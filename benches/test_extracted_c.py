@@ -75,12 +75,12 @@ def test_terms_from_missing_or_garbled_files(tmp_path):
 
 
 def test_hand_calculation_against_one_unit_of_known_size():
-    print("extracted C: one cap_cmim of 10 um by 30 um, by hand, by the code and simulated at tt and ss hot")
+    print("extracted C: one cap_cmim of 10 um by 30 um, in closed form, by the code and simulated at tt and ss hot")
     by_hand = CAP_CAREA * 10 * 30 + CJSW * 2 * (10 + 30)
     assert by_hand == pytest.approx(453.2e-15, rel=1e-12, abs=0)
     assert extracted_c.unit_capacitance(10, 30, extracted_c.terms("typ")) == pytest.approx(by_hand, rel=1e-12, abs=0)
     simulated = extracted_c.measure(CASES / "single_unit.spice", "tt")
-    print(f"one unit: {simulated * 1e15:.4f} fF simulated against {by_hand * 1e15:.4f} fF by hand")
+    print(f"one unit: {simulated * 1e15:.4f} fF simulated against {by_hand * 1e15:.4f} fF in closed form")
     assert simulated == pytest.approx(by_hand, rel=1e-4, abs=0)
 
     # cap_wcs and the temperature terms apply at ss hot, 125 C
@@ -89,7 +89,7 @@ def test_hand_calculation_against_one_unit_of_known_size():
 
 
 def test_array_hand_calculation():
-    print("extracted C: the 4 x 4 array of 20.36 um units by hand")
+    print("extracted C: the 4 x 4 array of 20.36 um units in closed form")
     assert extracted_c.hand_capacitance(SIZES, extracted_c.terms("typ")) == pytest.approx(ARRAY_F, rel=1e-12, abs=0)
     assert ARRAY_F == pytest.approx(10.000832e-12, rel=1e-9, abs=0)
 
@@ -133,7 +133,7 @@ def test_simulated_array_just_inside_and_just_past(tmp_path, capsys):
         assert extracted_c.main([str(path)]) == status
         lines = capsys.readouterr().out.splitlines()
         figure = float(next(line for line in lines if line.startswith("c_pf = ")).split("=")[1])
-        print(f"{total * 1e12:.5f} pF by hand, {figure:.5f} pF simulated, exit {status}")
+        print(f"{total * 1e12:.5f} pF in closed form, {figure:.5f} pF simulated, exit {status}")
         assert figure == pytest.approx(total * 1e12, rel=1e-5, abs=0)
 
 

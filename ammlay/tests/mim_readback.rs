@@ -1,13 +1,13 @@
 //! Read-back of the capacitor arrays
 
+mod common;
+
 use ammlay::cells::{build, Options};
-use gds21::{GdsElement, GdsLibrary};
+use common::*;
 use lef21::{LefGeometry, LefLibrary, LefShape};
-use std::collections::HashMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 // kit layers as GDS layer and datatype
-type LayerId = (i16, i16);
 const MIM: LayerId = (36, 0);
 const METAL5: LayerId = (67, 0);
 const METAL5_TEXT: LayerId = (67, 25);
@@ -53,10 +53,6 @@ fn cases() -> Vec<Case> {
     ]
 }
 
-fn sizes_file() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/sizes.toml")
-}
-
 /// The pole core's capacitor as the sizes file asks for it, read here apart from the crate's reader.
 fn pole_core() -> Case {
     let path = sizes_file();
@@ -66,97 +62,6 @@ fn pole_core() -> Case {
     let unit = (capacitor["unit_um"].as_float().expect("unit_um") * 1000.0).round() as i64;
     let count = |key: &str| capacitor[key].as_integer().unwrap_or_else(|| panic!("{key} is no integer")) as usize;
     Case { name: "pole_core", rows: count("rows"), columns: count("columns"), w: unit, l: unit, top: "ZN", bottom: "IN" }
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-struct Rect {
-    x0: i64,
-    y0: i64,
-    x1: i64,
-    y1: i64,
-}
-
-impl Rect {
-    fn holds(&self, x: i64, y: i64) -> bool {
-        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
-    }
-
-    fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
-    }
-
-    /// Overlap, or contact along an edge of positive length.
-    fn joins(&self, other: &Rect) -> bool {
-        let w = self.x1.min(other.x1) - self.x0.max(other.x0);
-        let h = self.y1.min(other.y1) - self.y0.max(other.y0);
-        w >= 0 && h >= 0 && (w > 0 || h > 0)
-    }
-
-    /// Least distance from this rectangle's edges inward to another inside it.
-    fn inset(&self, inner: &Rect) -> i64 {
-        (inner.x0 - self.x0).min(self.x1 - inner.x1).min(inner.y0 - self.y0).min(self.y1 - inner.y1)
-    }
-}
-
-#[derive(Clone, Debug)]
-struct Label {
-    layer: LayerId,
-    text: String,
-    x: i64,
-    y: i64,
-}
-
-#[derive(Clone, Debug, Default)]
-struct Layout {
-    shapes: HashMap<LayerId, Vec<Rect>>,
-    labels: Vec<Label>,
-}
-
-impl Layout {
-    fn on(&self, layer: LayerId) -> &[Rect] {
-        self.shapes.get(&layer).map(Vec::as_slice).unwrap_or(&[])
-    }
-}
-
-fn read_gds(path: &Path) -> Result<Layout, String> {
-    let lib = GdsLibrary::open(path).map_err(|e| format!("cannot read {}: {e:?}", path.display()))?;
-    if lib.structs.len() != 1 {
-        return Err(format!("{} holds {} structures, not one", path.display(), lib.structs.len()));
-    }
-    let mut layout = Layout::default();
-    for elem in &lib.structs[0].elems {
-        match elem {
-            GdsElement::GdsBoundary(b) => {
-                let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
-                let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
-                let rect = Rect {
-                    x0: *xs.iter().min().unwrap(),
-                    y0: *ys.iter().min().unwrap(),
-                    x1: *xs.iter().max().unwrap(),
-                    y1: *ys.iter().max().unwrap(),
-                };
-                if b.xy.len() != 5 || rect.x0 == rect.x1 || rect.y0 == rect.y1 {
-                    return Err(format!("a boundary on {}/{} is not a rectangle", b.layer, b.datatype));
-                }
-                layout.shapes.entry((b.layer, b.datatype)).or_default().push(rect);
-            }
-            GdsElement::GdsTextElem(t) => layout.labels.push(Label {
-                layer: (t.layer, t.texttype),
-                text: t.string.clone(),
-                x: t.xy.x as i64,
-                y: t.xy.y as i64,
-            }),
-            other => return Err(format!("unexpected element {other:?}")),
-        }
-    }
-    Ok(layout)
-}
-
-fn scratch(test: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("mim_readback").join(test);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 /// Builds the cell, writes its GDS and LEF, and reads both back.
@@ -333,7 +238,7 @@ fn report(case: &Case, what: &str, problems: &[String]) {
 
 #[test]
 fn reads_back_every_unit() {
-    let dir = scratch("units");
+    let dir = scratch("mim_readback", "units");
     for case in cases() {
         let (layout, _) = written(&case, &dir);
         report(&case, "units", &check_units(&layout, &case));
@@ -342,7 +247,7 @@ fn reads_back_every_unit() {
 
 #[test]
 fn joins_each_plate_on_its_layer() {
-    let dir = scratch("plates");
+    let dir = scratch("mim_readback", "plates");
     for case in cases() {
         let (layout, _) = written(&case, &dir);
         report(&case, "plates", &check_plates(&layout));
@@ -351,7 +256,7 @@ fn joins_each_plate_on_its_layer() {
 
 #[test]
 fn pins_each_plate_on_its_layer() {
-    let dir = scratch("pins");
+    let dir = scratch("mim_readback", "pins");
     for case in cases() {
         let (layout, lef) = written(&case, &dir);
         report(&case, "pins", &check_pins(&layout, &lef, &case));
@@ -360,7 +265,7 @@ fn pins_each_plate_on_its_layer() {
 
 #[test]
 fn checks_see_each_kind_of_fault() {
-    let dir = scratch("faults");
+    let dir = scratch("mim_readback", "faults");
     let case = tile("mim_2x3", 2, 3);
     let (layout, lef) = written(&case, &dir);
 

@@ -1,13 +1,15 @@
 //! Read-back of the GDS and LEF views
 
+mod common;
+
 use ammlay::cells::{build, Options};
+use common::*;
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct};
 use lef21::{LefDbuPerMicron, LefDecimal, LefGeometry, LefLibrary, LefShape};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 // kit layers as GDS layer and datatype
-type LayerId = (i16, i16);
 const ACTIV: LayerId = (1, 0);
 const GATPOLY: LayerId = (5, 0);
 const CONT: LayerId = (6, 0);
@@ -75,10 +77,6 @@ impl Case {
     }
 }
 
-fn sizes_file() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/sizes.toml")
-}
-
 /// The tuning resistor as the sizes file asks for it, read here apart from the crate's reader.
 fn tuning_resistor() -> Case {
     let path = sizes_file();
@@ -130,48 +128,6 @@ fn cases() -> Vec<Case> {
     ]
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-struct Rect {
-    x0: i64,
-    y0: i64,
-    x1: i64,
-    y1: i64,
-}
-
-impl Rect {
-    fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-
-    fn grow(&self, d: i64) -> Rect {
-        Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
-    }
-
-    fn holds(&self, x: i64, y: i64) -> bool {
-        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
-    }
-
-    fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
-    }
-
-    /// Overlap of positive area.
-    fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    /// Overlap, or contact along an edge of positive length; a shared corner alone does not join.
-    fn joins(&self, other: &Rect) -> bool {
-        let w = self.x1.min(other.x1) - self.x0.max(other.x0);
-        let h = self.y1.min(other.y1) - self.y0.max(other.y0);
-        w >= 0 && h >= 0 && (w > 0 || h > 0)
-    }
-
-    fn intersection(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.max(other.x0), self.y0.max(other.y0), self.x1.min(other.x1), self.y1.min(other.y1))
-    }
-}
-
 /// Whether the union of `cover` holds every point of `target`.
 fn covered(target: &Rect, cover: &[Rect]) -> bool {
     let mut left = vec![*target];
@@ -202,93 +158,6 @@ fn covered(target: &Rect, cover: &[Rect]) -> bool {
         }
     }
     left.is_empty()
-}
-
-#[derive(Clone, Debug)]
-struct Label {
-    layer: LayerId,
-    text: String,
-    x: i64,
-    y: i64,
-}
-
-/// The one structure of a GDS file, as rectangles by layer and labels.
-#[derive(Clone, Debug, Default)]
-struct Layout {
-    name: String,
-    db_unit: f64,
-    shapes: HashMap<LayerId, Vec<Rect>>,
-    labels: Vec<Label>,
-}
-
-impl Layout {
-    fn on(&self, layer: LayerId) -> &[Rect] {
-        self.shapes.get(&layer).map(Vec::as_slice).unwrap_or(&[])
-    }
-
-    fn bbox(&self) -> Option<Rect> {
-        self.shapes
-            .values()
-            .flatten()
-            .copied()
-            .reduce(|a, b| Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1)))
-    }
-}
-
-fn boundary_rect(xy: &[GdsPoint]) -> Option<Rect> {
-    let mut points: Vec<(i64, i64)> = xy.iter().map(|p| (p.x as i64, p.y as i64)).collect();
-    if points.len() == 5 && points[0] == points[4] {
-        points.pop();
-    }
-    if points.len() != 4 {
-        return None;
-    }
-    for k in 0..4 {
-        let (a, b) = (points[k], points[(k + 1) % 4]);
-        if (a.0 == b.0) == (a.1 == b.1) {
-            return None;
-        }
-    }
-    let xs: BTreeSet<i64> = points.iter().map(|p| p.0).collect();
-    let ys: BTreeSet<i64> = points.iter().map(|p| p.1).collect();
-    if xs.len() != 2 || ys.len() != 2 {
-        return None;
-    }
-    Some(Rect::new(points[0].0, points[0].1, points[2].0, points[2].1))
-}
-
-fn read_gds(path: &Path) -> Result<Layout, String> {
-    let lib = GdsLibrary::open(path).map_err(|e| format!("cannot read {}: {e:?}", path.display()))?;
-    if lib.structs.len() != 1 {
-        return Err(format!("{} holds {} structures, not one", path.display(), lib.structs.len()));
-    }
-    let structure = &lib.structs[0];
-    let mut layout = Layout { name: structure.name.clone(), db_unit: lib.units.db_unit(), ..Default::default() };
-    for elem in &structure.elems {
-        match elem {
-            GdsElement::GdsBoundary(b) => {
-                let rect = boundary_rect(&b.xy).ok_or_else(|| {
-                    format!("{}: a boundary on {}/{} is not a rectangle", layout.name, b.layer, b.datatype)
-                })?;
-                layout.shapes.entry((b.layer, b.datatype)).or_default().push(rect);
-            }
-            GdsElement::GdsTextElem(t) => layout.labels.push(Label {
-                layer: (t.layer, t.texttype),
-                text: t.string.clone(),
-                x: t.xy.x as i64,
-                y: t.xy.y as i64,
-            }),
-            other => return Err(format!("{}: unexpected element {other:?}", layout.name)),
-        }
-    }
-    Ok(layout)
-}
-
-fn scratch(test: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("readback").join(test);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 /// Builds the cell through the library, writes its GDS and reads the file back.
@@ -900,7 +769,7 @@ fn report(case: &Case, what: &str, problems: &[String]) {
 
 #[test]
 fn draws_every_gate_finger() {
-    let dir = scratch("gates");
+    let dir = scratch("readback", "gates");
     for case in cases() {
         let (_, layout) = written(&case, &dir);
         let devices = find_devices(&layout);
@@ -912,7 +781,7 @@ fn draws_every_gate_finger() {
 
 #[test]
 fn puts_every_label_on_its_own_terminal() {
-    let dir = scratch("labels");
+    let dir = scratch("readback", "labels");
     for case in cases() {
         let (_, layout) = written(&case, &dir);
         println!("{}: {} labels", case.name, layout.labels.len());
@@ -922,7 +791,7 @@ fn puts_every_label_on_its_own_terminal() {
 
 #[test]
 fn gives_every_tie_its_implant_and_contacts() {
-    let dir = scratch("ties");
+    let dir = scratch("readback", "ties");
     for case in cases() {
         let (_, layout) = written(&case, &dir);
         println!("{}: {} tie strips", case.name, find_devices(&layout).ties.len());
@@ -932,7 +801,7 @@ fn gives_every_tie_its_implant_and_contacts() {
 
 #[test]
 fn covers_every_device_with_oxide_and_well() {
-    let dir = scratch("oxide");
+    let dir = scratch("readback", "oxide");
     for case in cases() {
         let (_, layout) = written(&case, &dir);
         report(&case, "oxide and well", &check_oxide_and_well(&layout, &case));
@@ -941,7 +810,7 @@ fn covers_every_device_with_oxide_and_well() {
 
 #[test]
 fn closes_a_guard_ring_around_every_ring_cell() {
-    let dir = scratch("rings");
+    let dir = scratch("readback", "rings");
     for case in cases() {
         let (_, layout) = written(&case, &dir);
         println!("{}: ring {}", case.name, if case.ring { "required" } else { "absent" });
@@ -964,7 +833,7 @@ fn ring_side(layout: &Layout, side: usize) -> Rect {
 
 #[test]
 fn ring_check_sees_each_kind_of_fault() {
-    let dir = scratch("rings_off");
+    let dir = scratch("readback", "rings_off");
     for case in [first("nmos_2x3_ring"), first("pmos_2x3_ring"), tuning_resistor()] {
         let (_, layout) = written(&case, &dir);
         assert!(check_ring(&layout, &case).is_empty());
@@ -1041,7 +910,7 @@ fn spice_nm(text: &str) -> Option<i64> {
 fn builds_the_tuning_resistor_that_the_sizes_file_asks_for() {
     let case = tuning_resistor();
     println!("sizes file: W = {} nm, L = {} nm, {} fingers", case.w, case.l, case.fingers);
-    let dir = scratch("tuning_resistor");
+    let dir = scratch("readback", "tuning_resistor");
     let (_, layout) = written(&case, &dir);
     report(&case, "device read back against the sizes file", &check_gates(&layout, &case));
 
@@ -1067,7 +936,7 @@ fn builds_the_tuning_resistor_that_the_sizes_file_asks_for() {
 #[test]
 fn label_check_sees_a_tuning_resistor_label_on_the_wrong_strap() {
     let case = tuning_resistor();
-    let dir = scratch("tuning_resistor_labels");
+    let dir = scratch("readback", "tuning_resistor_labels");
     let (_, layout) = written(&case, &dir);
     report(&case, "labels", &check_labels(&layout, &case));
     for (a, b) in [("XP", "XN"), ("XP", "VC"), ("VC", "XN"), ("XN", "VSS")] {
@@ -1098,7 +967,7 @@ fn shapes_mut(layout: &mut Layout, layer: LayerId) -> &mut Vec<Rect> {
 
 #[test]
 fn gate_check_sees_a_length_off_by_one_step() {
-    let dir = scratch("gates_off");
+    let dir = scratch("readback", "gates_off");
     for case in [first("nmos_2x3"), first("pmos_3x2_w0p3_l0p45_nf1")] {
         let (_, mut layout) = written(&case, &dir);
         let devices = find_devices(&layout);
@@ -1119,7 +988,7 @@ fn gate_check_sees_a_length_off_by_one_step() {
 
 #[test]
 fn label_check_sees_swapped_and_stray_labels() {
-    let dir = scratch("labels_off");
+    let dir = scratch("readback", "labels_off");
     for case in [first("nmos_2x3"), first("pmos_3x2_w36_l0p5_nf4")] {
         let (_, layout) = written(&case, &dir);
         for (a, b) in [("D_1_1", "S_1_1"), ("G_0_0", "S_0_0"), ("D_0_0", "D_0_1"), ("G_1_1", case.bulk())] {
@@ -1150,7 +1019,7 @@ fn label_check_sees_swapped_and_stray_labels() {
 
 #[test]
 fn tie_check_holds_the_implant_limits_exactly() {
-    let dir = scratch("ties_off");
+    let dir = scratch("readback", "ties_off");
     for case in [first("nmos_2x3"), first("pmos_2x3")] {
         let (_, mut layout) = written(&case, &dir);
         let tie = find_devices(&layout).ties[0];
@@ -1180,7 +1049,7 @@ fn tie_check_holds_the_implant_limits_exactly() {
 
 #[test]
 fn oxide_check_holds_the_extensions_exactly() {
-    let dir = scratch("oxide_off");
+    let dir = scratch("readback", "oxide_off");
     for case in [first("nmos_2x3"), first("pmos_3x2_w36_l0p5_nf4")] {
         let (_, mut layout) = written(&case, &dir);
         let devices = find_devices(&layout);
@@ -1230,7 +1099,7 @@ fn oxide_check_holds_the_extensions_exactly() {
 
 #[test]
 fn reader_refuses_missing_garbled_and_bent_files() {
-    let dir = scratch("reader");
+    let dir = scratch("readback", "reader");
     assert!(read_gds(&dir.join("absent.gds")).is_err());
 
     // cut a good file in half
@@ -1392,7 +1261,7 @@ fn written_lef(case: &Case, dir: &Path) -> (Layout, LefLibrary) {
 
 #[test]
 fn abstracts_agree_with_the_layout() {
-    let dir = scratch("lef");
+    let dir = scratch("readback", "lef");
     for case in cases() {
         let (layout, lef) = written_lef(&case, &dir);
         report(&case, "LEF against GDS", &check_lef(&layout, &lef, &case));
@@ -1404,7 +1273,7 @@ type Fault = (&'static str, Box<dyn Fn(&mut LefLibrary)>);
 
 #[test]
 fn lef_check_sees_each_kind_of_fault() {
-    let dir = scratch("lef_off");
+    let dir = scratch("readback", "lef_off");
     for case in [first("nmos_2x3"), first("pmos_3x2_w36_l0p5_nf4")] {
         let (layout, lef) = written_lef(&case, &dir);
         assert!(check_lef(&layout, &lef, &case).is_empty());
@@ -1467,7 +1336,7 @@ fn lef_check_sees_each_kind_of_fault() {
 
 #[test]
 fn lef_reader_refuses_a_missing_or_cut_file() {
-    let dir = scratch("lef_reader");
+    let dir = scratch("readback", "lef_reader");
     assert!(LefLibrary::open(dir.join("absent.lef")).is_err());
     let (cell, _) = written(&first("nmos_1x1"), &dir);
     let text = ammlay::lef::text(&cell).unwrap();
