@@ -8,6 +8,7 @@ use crate::primitives::mim::{self, MimArray, MimUnit};
 use crate::primitives::unit_mos::UnitMos;
 use crate::reference::{self, ArrayRequest, CapacitorRequest};
 use crate::sizes;
+use crate::spacing;
 use crate::tech::{self, Device};
 use crate::tiler::{MosArray, Plan};
 use crate::tuning_resistor;
@@ -165,6 +166,13 @@ pub struct Built {
 }
 
 pub fn build(name: &str, options: &Options) -> Result<Built, String> {
+    let built = build_views(name, options)?;
+    spacing::check(&built.cell.shapes).map_err(|e| format!("cell '{name}': {e}"))?;
+    Ok(built)
+}
+
+/// Builds a named cell and its netlists, before the wide-line spacing is measured.
+fn build_views(name: &str, options: &Options) -> Result<Built, String> {
     tech::check_kit(&options.kit).map_err(|e| e.to_string())?;
     if name == tuning_resistor::NAME {
         return build_tuning_resistor(options);

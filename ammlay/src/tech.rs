@@ -19,19 +19,25 @@ pub const GATPOLY: Layer = Layer { name: "GatPoly", number: 5, datatype: 0 };
 pub const CONT: Layer = Layer { name: "Cont", number: 6, datatype: 0 };
 pub const METAL1: Layer = Layer { name: "Metal1", number: 8, datatype: 0 };
 pub const METAL1_TEXT: Layer = Layer { name: "Metal1.text", number: 8, datatype: 25 };
+pub const VIA1: Layer = Layer { name: "Via1", number: 19, datatype: 0 };
+pub const METAL2: Layer = Layer { name: "Metal2", number: 10, datatype: 0 };
+pub const VIA2: Layer = Layer { name: "Via2", number: 29, datatype: 0 };
+pub const METAL3: Layer = Layer { name: "Metal3", number: 30, datatype: 0 };
 pub const PSD: Layer = Layer { name: "pSD", number: 14, datatype: 0 };
 pub const NWELL: Layer = Layer { name: "NWell", number: 31, datatype: 0 };
 pub const THICKGATEOX: Layer = Layer { name: "ThickGateOx", number: 44, datatype: 0 };
 pub const MIM: Layer = Layer { name: "MIM", number: 36, datatype: 0 };
+pub const METAL4: Layer = Layer { name: "Metal4", number: 50, datatype: 0 };
 pub const METAL5: Layer = Layer { name: "Metal5", number: 67, datatype: 0 };
 pub const METAL5_TEXT: Layer = Layer { name: "Metal5.text", number: 67, datatype: 25 };
 pub const TOPVIA1: Layer = Layer { name: "TopVia1", number: 125, datatype: 0 };
 pub const TOPMETAL1: Layer = Layer { name: "TopMetal1", number: 126, datatype: 0 };
 pub const TOPMETAL1_TEXT: Layer = Layer { name: "TopMetal1.text", number: 126, datatype: 25 };
+pub const TOPMETAL2: Layer = Layer { name: "TopMetal2", number: 134, datatype: 0 };
 
 pub const LAYERS: &[Layer] = &[
-    ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, PSD, NWELL, THICKGATEOX, MIM, METAL5, METAL5_TEXT, TOPVIA1, TOPMETAL1,
-    TOPMETAL1_TEXT,
+    ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, VIA1, METAL2, VIA2, METAL3, PSD, NWELL, THICKGATEOX, MIM, METAL5, METAL5_TEXT, TOPVIA1, TOPMETAL1,
+    TOPMETAL1_TEXT, METAL4, TOPMETAL2,
 ];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -44,6 +50,8 @@ pub enum Kind {
     MaxDistance,
     Maximum,
     Count,
+    /// a parallel run of two lines
+    Run,
 }
 
 /// A rule of the SG13G2 layout rules document by its name there, or a bound of a request with its source.
@@ -105,7 +113,25 @@ rule!(M1_A, "M1.a", "5.16 Metal1", Width, 160, "Metal1 width");
 rule!(M1_B, "M1.b", "5.16 Metal1", Space, 180, "Metal1 space");
 rule!(M1_C1, "M1.c1", "5.16 Metal1", Enclosure, 50, "Metal1 endcap enclosure of Cont");
 rule!(M1_D, "M1.d", "5.16 Metal1", Area, 90_000, "Metal1 area");
-rule!(M1_E, "M1.e", "5.16 Metal1", Space, 220, "Metal1 space beside a line wider than 0.3 um");
+rule!(M1_E, "M1.e", "5.16 Metal1", Space, 220, "Metal1 space beside a line wider than 0.3 um over a run above 1 um");
+rule!(M2_A, "M2.a", "5.17 Metaln", Width, 200, "Metal2 width");
+rule!(M2_B, "M2.b", "5.17 Metaln", Space, 210, "Metal2 space or notch");
+rule!(M2_C, "M2.c", "5.17 Metaln", Enclosure, 5, "Metal2 enclosure of Via1");
+rule!(M2_C1, "M2.c1", "5.17 Metaln", Enclosure, 50, "Metal2 endcap enclosure of Via1");
+rule!(M2_D, "M2.d", "5.17 Metaln", Area, 144_000, "Metal2 area");
+rule!(M3_A, "M3.a", "5.17 Metaln", Width, 200, "Metal3 width");
+rule!(M3_B, "M3.b", "5.17 Metaln", Space, 210, "Metal3 space or notch");
+rule!(M3_C, "M3.c", "5.17 Metaln", Enclosure, 5, "Metal3 enclosure of Via2");
+rule!(M3_C1, "M3.c1", "5.17 Metaln", Enclosure, 50, "Metal3 endcap enclosure of Via2");
+rule!(M3_D, "M3.d", "5.17 Metaln", Area, 144_000, "Metal3 area");
+rule!(V1_A, "V1.a", "5.19 Via1", Width, 190, "Via1 width (exact)");
+rule!(V1_B, "V1.b", "5.19 Via1", Space, 220, "Via1 space");
+rule!(V1_C, "V1.c", "5.19 Via1", Enclosure, 10, "Metal1 enclosure of Via1");
+rule!(V1_C1, "V1.c1", "5.19 Via1", Enclosure, 50, "Metal1 endcap enclosure of Via1");
+rule!(V2_A, "V2.a", "5.20 Vian", Width, 190, "Via2 width (exact)");
+rule!(V2_B, "V2.b", "5.20 Vian", Space, 220, "Via2 space");
+rule!(V2_C, "V2.c", "5.20 Vian", Enclosure, 5, "Metal2 enclosure of Via2");
+rule!(V2_C1, "V2.c1", "5.20 Vian", Enclosure, 50, "Metal2 endcap enclosure of Via2");
 rule!(M5_A, "M5.a", "5.17 Metaln", Width, 200, "Metal5 width");
 rule!(M5_B, "M5.b", "5.17 Metaln", Space, 210, "Metal5 space or notch");
 rule!(TV1_A, "TV1.a", "5.21 TopVia1", Width, 420, "TopVia1 width (exact)");
@@ -126,11 +152,29 @@ rule!(LU_A, "LU.a", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDi
 rule!(LU_B, "LU.b", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 20_000, "space from N+Activ in PWell to a substrate tie");
 rule!(LU_D, "LU.d", "7.2.2 Additional Rules for Substrate and NWell Ties", MaxDistance, 6_000, "extension of tie Activ beyond Cont");
 
+rule!(M1_E_W, "M1.e_w", "5.16 Metal1", Width, 300, "Metal1 width above which M1.e holds");
+rule!(M1_E_CR, "M1.e_cr", "5.16 Metal1", Run, 1_000, "Metal1 run above which M1.e holds");
+rule!(M1_F, "M1.f", "5.16 Metal1", Space, 600, "Metal1 space beside a line wider than M1.f_w over a run above M1.f_cr");
+rule!(M1_F_W, "M1.f_w", "5.16 Metal1", Width, 10_000, "Metal1 width above which M1.f holds");
+rule!(M1_F_CR, "M1.f_cr", "5.16 Metal1", Run, 10_000, "Metal1 run above which M1.f holds");
+rule!(MN_E, "Mn.e", "5.17 Metaln", Space, 240, "Metal2 to Metal5 space beside a line wider than Mn.e_w over a run above Mn.e_cr");
+rule!(MN_E_W, "Mn.e_w", "5.17 Metaln", Width, 390, "Metal2 to Metal5 width above which Mn.e holds");
+rule!(MN_E_CR, "Mn.e_cr", "5.17 Metaln", Run, 1_000, "Metal2 to Metal5 run above which Mn.e holds");
+rule!(MN_F, "Mn.f", "5.17 Metaln", Space, 600, "Metal2 to Metal5 space beside a line wider than Mn.f_w over a run above Mn.f_cr");
+rule!(MN_F_W, "Mn.f_w", "5.17 Metaln", Width, 10_000, "Metal2 to Metal5 width above which Mn.f holds");
+rule!(MN_F_CR, "Mn.f_cr", "5.17 Metaln", Run, 10_000, "Metal2 to Metal5 run above which Mn.f holds");
+rule!(TM2_BR, "TM2.bR", "5.25 TopMetal2", Space, 5_000, "TopMetal2 space beside a line wider than TM2.bR_w over a run above TM2.bR_cr; a recommended rule in the kit, held here as a must");
+rule!(TM2_BR_W, "TM2.bR_w", "5.25 TopMetal2", Width, 5_000, "TopMetal2 width above which TM2.bR holds");
+rule!(TM2_BR_CR, "TM2.bR_cr", "5.25 TopMetal2", Run, 50_000, "TopMetal2 run above which TM2.bR holds");
+
 pub const RULES: &[Rule] = &[
     NW_C1, NW_E1, NW_F1, ACT_A, ACT_B, ACT_C, ACT_E, TGO_A, TGO_C, TGO_F, GAT_A3, GAT_A4, GAT_B,
     GAT_C, GAT_D, PSD_A, PSD_B, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, PSD_L, CNT_A, CNT_B,
-    CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, CNT_G2, M1_A, M1_B, M1_C1, M1_D, M1_E, M5_A, M5_B, TV1_A, TV1_B, TV1_C,
+    CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, CNT_G2, M1_A, M1_B, M1_C1, M1_D, M1_E, M2_A, M2_B, M2_C, M2_C1, M2_D, M3_A,
+    M3_B, M3_C, M3_C1, M3_D, V1_A, V1_B, V1_C, V1_C1, V2_A, V2_B, V2_C, V2_C1, M5_A, M5_B, TV1_A, TV1_B, TV1_C,
     TV1_D, TM1_A, TM1_B, MIM_A, MIM_B, MIM_C, MIM_D, MIM_E, MIM_F, MIM_G, MIM_GR, LU_A, LU_B, LU_D,
+    M1_E_W, M1_E_CR, M1_F, M1_F_W, M1_F_CR, MN_E, MN_E_W, MN_E_CR, MN_F, MN_F_W, MN_F_CR, TM2_BR, TM2_BR_W,
+    TM2_BR_CR,
 ];
 
 // bound every request, so that no coordinate nears the 32-bit range of GDS

@@ -124,6 +124,24 @@ The build holds the netlister's output to a request-side netlist with the device
 
 The build holds the netlister's output to a request-side netlist with the tuning resistor, its two dummies and every capacitor unit as `ZN IN cap_cmim`. `signoff extract signoff/allpass.toml pole_core` writes its extracted netlist to `build/extracted/pole_core.spice`.
 
+## Routes
+
+The module `route` draws straps, tracks and via stacks on Metal1 to Metal3 with Via1 and Via2, every width, spacing, enclosure and area from the rule table in tech. A track joins the terminals of one net, reaching a terminal off its line by a short branch and a via stack. A route is checked whole before anything is drawn, and it is refused, with both net names, the layer and the rule, when it would touch or come closer than the layer's spacing to a shape of another net or to metal whose net is unknown. No cell uses routes yet. A via stack drawn alone leaves its end pads to the metal that it lands on, so it needs landing metal of at least M1.d and M3.d area.
+
+## Wide-line spacing
+
+Every cell that `ammlay build` makes is measured for the wide-line spacing rules of the kit on its own drawn shapes, and the build fails on a violation, as it does on latch-up. Touching rectangles of one layer are merged into lines first, and a line's wide part is found as the kit's deck finds it.
+
+| Rule | Space | Beside | Over a run above |
+|---|---|---|---|
+| M1.e | 0.22 um | Metal1 wider than 0.3 um | 1 um |
+| M1.f | 0.6 um | Metal1 wider than 10 um | 10 um |
+| Mn.e | 0.24 um | Metal2 to Metal5 wider than 0.39 um | 1 um |
+| Mn.f | 0.6 um | Metal2 to Metal5 wider than 10 um | 10 um |
+| TM2.bR | 5 um | TopMetal2 wider than 5 um | 50 um |
+
+The kit applies M1.e only over a run above 1 um, and marks TM2.bR as recommended; the measurement follows the first and enforces the second. An empty cell and a rule whose layer the cell cannot name fail the measurement.
+
 ## Sign-off configurations
 
 | Configuration | Cells | Bench |
