@@ -358,7 +358,7 @@ mod tests {
             for columns in 1..=4 {
                 let name = format!("mim_{rows}x{columns}");
                 let built = build(&name, &options).unwrap_or_else(|e| panic!("{e}"));
-                assert_eq!(built.cell.capacitors.len(), rows * columns, "{name}");
+                assert_eq!(built.cell.devices.len(), rows * columns, "{name}");
                 assert_eq!(built.cell.ports, ["TOP", "BOT"]);
             }
         }

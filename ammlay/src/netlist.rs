@@ -1,38 +1,31 @@
 //! SPICE netlists from placement data
 
 use crate::geometry::spice_um;
-use crate::placement::{Capacitor, Cell, DeviceInstance};
+use crate::placement::{Cell, DeviceInstance, Value};
 use std::collections::BTreeMap;
 use std::fmt;
 
+/// The device's line: instance name, terminal nets in order, model and parameters.
 pub fn device_line(device: &DeviceInstance) -> String {
-    format!(
-        "X{} {} {} {} {} {} w={} l={} ng={}",
-        device.name,
-        device.drain,
-        device.gate,
-        device.source,
-        device.bulk,
-        device.device.model(),
-        spice_um(device.w),
-        spice_um(device.l),
-        device.fingers
-    )
+    let mut line = format!("X{}", device.name);
+    for terminal in &device.terminals {
+        line.push(' ');
+        line.push_str(&terminal.net);
+    }
+    line.push(' ');
+    line.push_str(device.model);
+    for param in &device.params {
+        let value = match param.value {
+            Value::Length(nm) => spice_um(nm),
+            Value::Count(count) => count.to_string(),
+        };
+        line.push_str(&format!(" {}={value}", param.name));
+    }
+    line
 }
 
 /// The kit's MIM capacitor, top plate first.
 pub const CAPACITOR_MODEL: &str = "cap_cmim";
-
-pub fn capacitor_line(capacitor: &Capacitor) -> String {
-    format!(
-        "X{} {} {} {CAPACITOR_MODEL} w={} l={}",
-        capacitor.name,
-        capacitor.top,
-        capacitor.bottom,
-        spice_um(capacitor.w),
-        spice_um(capacitor.l)
-    )
-}
 
 fn subcircuit(name: &str, ports: &[String], lines: &[String], origin: &str) -> String {
     let mut text = format!("* {name}: written by ammlay {origin}; do not edit\n");
@@ -52,8 +45,7 @@ fn subcircuit(name: &str, ports: &[String], lines: &[String], origin: &str) -> S
 
 /// Writes the cell as a SPICE subcircuit of kit devices.
 pub fn write(cell: &Cell) -> String {
-    let mut lines: Vec<String> = cell.devices.iter().map(device_line).collect();
-    lines.extend(cell.capacitors.iter().map(capacitor_line));
+    let lines: Vec<String> = cell.devices.iter().map(device_line).collect();
     subcircuit(&cell.name, &cell.ports, &lines, "from placement data")
 }
 
@@ -170,7 +162,7 @@ mod tests {
     fn writes_and_reads_a_capacitor_top_plate_first() {
         let mut cell = Cell::new("c");
         cell.ports = vec!["TOP".into(), "BOT".into()];
-        cell.capacitors.push(Capacitor { name: "C0_0".into(), w: 10_000, l: 20_360, top: "TOP".into(), bottom: "BOT".into() });
+        cell.devices.push(crate::primitives::mim::MimUnit { w: 10_000, l: 20_360 }.device("C0_0", "TOP", "BOT"));
         let text = write(&cell);
         println!("{text}");
         assert!(text.contains("\nXC0_0 TOP BOT cap_cmim w=10u l=20.36u\n"), "{text}");

@@ -1,7 +1,7 @@
 //! Placement data of a cell
 
 use crate::geometry::{Nm, Point, Rect};
-use crate::tech::{Device, Layer};
+use crate::tech::Layer;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shape {
@@ -16,29 +16,65 @@ pub struct Label {
     pub at: Point,
 }
 
-/// A kit device with its parameters and terminal nets.
+/// One terminal of a device and the net on it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Terminal {
+    pub name: &'static str,
+    pub net: String,
+}
+
+/// The value of a device parameter, written in SPICE units.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Value {
+    Length(Nm),
+    Count(u32),
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Param {
+    pub name: &'static str,
+    pub value: Value,
+}
+
+/// A kit device with its model, its terminals in the model's order and its parameters.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct DeviceInstance {
     pub name: String,
-    pub device: Device,
-    /// total width over all fingers
-    pub w: Nm,
-    pub l: Nm,
-    pub fingers: u32,
-    pub drain: String,
-    pub gate: String,
-    pub source: String,
-    pub bulk: String,
+    pub model: &'static str,
+    pub terminals: Vec<Terminal>,
+    pub params: Vec<Param>,
 }
 
-/// A cap_cmim unit with its top plate (TopMetal1) and bottom plate (Metal5) nets.
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Capacitor {
-    pub name: String,
-    pub w: Nm,
-    pub l: Nm,
-    pub top: String,
-    pub bottom: String,
+impl DeviceInstance {
+    pub fn new(name: impl Into<String>, model: &'static str, terminals: &[(&'static str, &str)], params: &[(&'static str, Value)]) -> Self {
+        DeviceInstance {
+            name: name.into(),
+            model,
+            terminals: terminals.iter().map(|&(name, net)| Terminal { name, net: net.to_string() }).collect(),
+            params: params.iter().map(|&(name, value)| Param { name, value }).collect(),
+        }
+    }
+
+    /// The net on a terminal, by the terminal's name.
+    pub fn net(&self, terminal: &str) -> Option<&str> {
+        self.terminals.iter().find(|t| t.name == terminal).map(|t| t.net.as_str())
+    }
+
+    pub fn net_mut(&mut self, terminal: &str) -> Option<&mut String> {
+        self.terminals.iter_mut().find(|t| t.name == terminal).map(|t| &mut t.net)
+    }
+
+    pub fn nets(&self) -> Vec<&str> {
+        self.terminals.iter().map(|t| t.net.as_str()).collect()
+    }
+
+    pub fn param(&self, name: &str) -> Option<Value> {
+        self.params.iter().find(|p| p.name == name).map(|p| p.value)
+    }
+
+    pub fn param_mut(&mut self, name: &str) -> Option<&mut Value> {
+        self.params.iter_mut().find(|p| p.name == name).map(|p| &mut p.value)
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -80,8 +116,8 @@ pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    /// kit devices in netlist order: MOS units, dummies and capacitors alike
     pub devices: Vec<DeviceInstance>,
-    pub capacitors: Vec<Capacitor>,
     pub instances: Vec<Instance>,
     pub ties: Vec<Tie>,
     pub pins: Vec<Pin>,
@@ -147,6 +183,5 @@ impl Cell {
             });
         }
         self.devices.extend(other.devices.iter().cloned());
-        self.capacitors.extend(other.capacitors.iter().cloned());
     }
 }

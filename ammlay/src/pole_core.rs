@@ -78,8 +78,10 @@ mod tests {
         println!("{} units, first {:?}", units.len(), units[0]);
         assert_eq!(units.len(), 12);
         assert!(units.iter().all(|u| (u.width(), u.height()) == (20_360, 20_360)));
-        assert_eq!(cell.capacitors.len(), 12);
-        assert!(cell.capacitors.iter().all(|c| (c.top.as_str(), c.bottom.as_str(), c.w, c.l) == ("ZN", "IN", 20_360, 20_360)));
+        let capacitors: Vec<_> = cell.devices.iter().filter(|d| d.model == crate::netlist::CAPACITOR_MODEL).collect();
+        assert_eq!(capacitors.len(), 12);
+        let side = Some(crate::placement::Value::Length(20_360));
+        assert!(capacitors.iter().all(|c| c.nets() == ["ZN", "IN"] && (c.param("w"), c.param("l")) == (side, side)));
 
         // count rows and columns from the placed units
         let mut xs: Vec<_> = units.iter().map(|u| u.x0).collect();
@@ -95,7 +97,7 @@ mod tests {
     fn keeps_the_resistor_and_its_ring() {
         let cell = build(&sizes::parse(SIZES).unwrap()).unwrap();
         let resistor = tuning_resistor::build(&sizes::parse(SIZES).unwrap()).unwrap();
-        assert_eq!(cell.devices, resistor.devices);
+        assert_eq!(cell.devices[..resistor.devices.len()], resistor.devices);
         assert_eq!(cell.ties, resistor.ties);
         let frame = resistor.bbox().unwrap();
         let plate = on(&cell, METAL5).into_iter().reduce(|a, b| a.union(&b)).unwrap();

@@ -268,7 +268,7 @@ pub fn compare(placed: &str, expected: &str) -> Result<(), Vec<String>> {
 mod tests {
     use super::*;
     use crate::netlist;
-    use crate::placement::{Cell, Role};
+    use crate::placement::{Cell, Role, Value};
     use crate::primitives::unit_mos::UnitMos;
     use crate::tiler::MosArray;
 
@@ -321,14 +321,13 @@ XC0_1 TOP BOT cap_cmim w=10u l=20.36u
         // find a missing unit, swapped plates and a changed size
         let cell = MimArray::new(unit, 1, 2).unwrap().build("probe", "TOP", "BOT");
         let mut short = cell.clone();
-        short.capacitors.pop();
+        short.devices.pop();
         assert_eq!(compare(&netlist::write(&short), MIM_1X2).unwrap_err(), ["1x only in the request: TOP BOT cap_cmim w=10u l=20.36u"]);
         let mut swapped = cell.clone();
-        let unit = &mut swapped.capacitors[1];
-        std::mem::swap(&mut unit.top, &mut unit.bottom);
+        swapped.devices[1].terminals.reverse();
         assert_eq!(compare(&netlist::write(&swapped), MIM_1X2).unwrap_err().len(), 2);
         let mut wider = cell.clone();
-        wider.capacitors[0].w = 10_005;
+        *wider.devices[0].param_mut("w").unwrap() = Value::Length(10_005);
         assert_eq!(compare(&netlist::write(&wider), MIM_1X2).unwrap_err().len(), 2);
         assert!(compare(&netlist::write(&cell), &capacitor_netlist("probe", &mim_request(2, 1))).is_ok());
         assert!(compare(&netlist::write(&cell), &capacitor_netlist("probe", &mim_request(1, 3))).is_err());
@@ -425,8 +424,8 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
         };
         let mut cell = crate::tuning_resistor::build(&sizes).unwrap();
         assert_eq!(compare(&netlist::write(&cell), RESISTOR), Ok(()));
-        let unit = cell.devices.iter_mut().find(|d| d.drain == "XP").unwrap();
-        std::mem::swap(&mut unit.drain, &mut unit.gate);
+        let unit = cell.devices.iter_mut().find(|d| d.net("d") == Some("XP")).unwrap();
+        unit.terminals.swap(0, 1);
         let error = compare(&netlist::write(&cell), RESISTOR).unwrap_err();
         assert_eq!(error.len(), 2, "{error:?}");
         cell.ports.swap(0, 1);
@@ -445,8 +444,8 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
     fn finds_a_unit_turned_into_a_dummy() {
         let mut cell = placed(Device::HvNmos, 2, 3);
         let victim = cell.devices.iter_mut().find(|d| d.name == "U1_2").unwrap();
-        for net in [&mut victim.drain, &mut victim.gate, &mut victim.source] {
-            *net = "VSS".into();
+        for terminal in &mut victim.terminals[..3] {
+            terminal.net = "VSS".into();
         }
         cell.instances.iter_mut().find(|i| i.name == "U1_2").unwrap().role = Role::Dummy;
         let error = compare(&netlist::write(&cell), &array_netlist(&request(Device::HvNmos, 2, 3))).unwrap_err();
@@ -459,9 +458,9 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=11u l=2u ng=2
         let mut cell = placed(Device::HvPmos, 2, 2);
         let first = cell.devices.iter().position(|d| d.name == "U0_0").unwrap();
         let last = cell.devices.iter().position(|d| d.name == "U1_1").unwrap();
-        let gate = cell.devices[first].gate.clone();
-        cell.devices[first].gate = cell.devices[last].gate.clone();
-        cell.devices[last].gate = gate;
+        let gate = cell.devices[first].net("g").unwrap().to_string();
+        *cell.devices[first].net_mut("g").unwrap() = cell.devices[last].net("g").unwrap().to_string();
+        *cell.devices[last].net_mut("g").unwrap() = gate;
         let error = compare(&netlist::write(&cell), &array_netlist(&request(Device::HvPmos, 2, 2))).unwrap_err();
         assert_eq!(error.len(), 4, "{error:?}");
     }

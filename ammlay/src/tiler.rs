@@ -2,11 +2,13 @@
 
 use crate::geometry::{Nm, Point, Rect};
 use crate::latchup::{self, LatchupError};
-use crate::placement::{Cell, Instance, Role};
+use crate::placement::{Cell, DeviceInstance, Instance, Role};
+use crate::primitives::mim::{MimUnit, MIM_TERMINALS};
 use crate::primitives::ring::{GuardRing, RingError, RingKind, Side};
 use crate::primitives::tie::{self, TIE_HEIGHT};
-use crate::primitives::unit_mos::{MosNets, SizeError, UnitMos, GATE_BAR};
+use crate::primitives::unit_mos::{MosNets, SizeError, UnitMos, GATE_BAR, MOS_TERMINALS};
 use crate::tech::*;
+use std::collections::BTreeMap;
 use std::fmt;
 
 /// Rows by columns of one unit MOS, each row closed by a dummy at both ends.
@@ -26,6 +28,7 @@ pub enum ArrayError {
     Latchup(LatchupError),
     Ring(RingError),
     Naming(String),
+    Pattern(PatternError),
 }
 
 impl fmt::Display for ArrayError {
@@ -53,8 +56,262 @@ impl fmt::Display for ArrayError {
             ArrayError::Latchup(v) => write!(f, "{v}"),
             ArrayError::Ring(error) => write!(f, "{error}"),
             ArrayError::Naming(problem) => write!(f, "{problem}"),
+            ArrayError::Pattern(error) => write!(f, "{error}"),
         }
     }
+}
+
+/// A unit that an array repeats: it draws itself on given nets and reports its frame and body.
+pub trait TileUnit {
+    /// terminal names in the model's order
+    fn terminals(&self) -> &'static [&'static str];
+
+    /// bounding box of the drawn unit, its body's lower-left corner at the origin
+    fn frame(&self) -> Rect;
+
+    /// the diffusion of a MOS or the plate of a capacitor, at the origin
+    fn body(&self) -> Rect;
+
+    /// the device line of a unit on `nets`, in the order of `terminals`
+    fn device(&self, name: &str, nets: &[String]) -> DeviceInstance;
+
+    /// the unit's shapes and its device line, body at the origin
+    fn draw(&self, name: &str, nets: &[String]) -> Cell;
+}
+
+impl TileUnit for UnitMos {
+    fn terminals(&self) -> &'static [&'static str] {
+        &MOS_TERMINALS
+    }
+
+    fn frame(&self) -> Rect {
+        UnitMos::frame(self)
+    }
+
+    fn body(&self) -> Rect {
+        self.diffusion()
+    }
+
+    fn device(&self, name: &str, nets: &[String]) -> DeviceInstance {
+        UnitMos::device(self, name, &MosNets::from_list(nets))
+    }
+
+    fn draw(&self, name: &str, nets: &[String]) -> Cell {
+        UnitMos::draw(self, name, &MosNets::from_list(nets))
+    }
+}
+
+impl TileUnit for MimUnit {
+    fn terminals(&self) -> &'static [&'static str] {
+        &MIM_TERMINALS
+    }
+
+    fn frame(&self) -> Rect {
+        self.body()
+    }
+
+    fn body(&self) -> Rect {
+        MimUnit::body(self)
+    }
+
+    fn device(&self, name: &str, nets: &[String]) -> DeviceInstance {
+        MimUnit::device(self, name, &nets[0], &nets[1])
+    }
+
+    fn draw(&self, name: &str, nets: &[String]) -> Cell {
+        MimUnit::draw(self, name, &nets[0], &nets[1])
+    }
+}
+
+/// The letter of a dummy in a pattern.
+pub const DUMMY: &str = "D";
+
+/// One place of a pattern: a dummy or a unit of the device that a letter names.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Slot {
+    Dummy,
+    Device(String),
+}
+
+/// Nets of each device letter, in the unit's terminal order.
+pub type Letters = BTreeMap<String, Vec<String>>;
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum PatternError {
+    Empty,
+    UnequalRows { row: usize, slots: usize, first: usize },
+    UnknownLetter { row: usize, letter: String },
+    NoEdgeDummy { row: usize },
+    TerminalCount { letter: String, nets: usize, terminals: usize },
+}
+
+impl fmt::Display for PatternError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            PatternError::Empty => write!(f, "the pattern has no row or an empty row"),
+            PatternError::UnequalRows { row, slots, first } => {
+                write!(f, "row {row} of the pattern has {slots} places, the first row {first}")
+            }
+            PatternError::UnknownLetter { row, letter } => {
+                write!(f, "row {row} of the pattern names {letter}, which is neither {DUMMY} nor a device")
+            }
+            PatternError::NoEdgeDummy { row } => write!(f, "row {row} of the pattern does not end in {DUMMY} at both sides"),
+            PatternError::TerminalCount { letter, nets, terminals } => {
+                write!(f, "device {letter} has {nets} nets for a unit of {terminals} terminals")
+            }
+        }
+    }
+}
+
+/// A grid of device letters, row by row from the bottom, read left to right.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pattern {
+    rows: Vec<Vec<Slot>>,
+}
+
+impl Pattern {
+    /// Reads rows of letters apart by spaces, such as "D A B A B D", against the known devices.
+    pub fn parse(rows: &[&str], letters: &Letters, edge_dummies: bool) -> Result<Pattern, PatternError> {
+        let mut parsed = Vec::with_capacity(rows.len());
+        for (r, text) in rows.iter().enumerate() {
+            let mut row = Vec::new();
+            for letter in text.split_whitespace() {
+                if letter == DUMMY {
+                    row.push(Slot::Dummy);
+                } else if letters.contains_key(letter) {
+                    row.push(Slot::Device(letter.to_string()));
+                } else {
+                    return Err(PatternError::UnknownLetter { row: r, letter: letter.to_string() });
+                }
+            }
+            parsed.push(row);
+        }
+        Pattern::from_slots(parsed, edge_dummies)
+    }
+
+    /// Holds rows of places to a rectangle that is not empty, with a dummy at both row ends if asked.
+    pub fn from_slots(rows: Vec<Vec<Slot>>, edge_dummies: bool) -> Result<Pattern, PatternError> {
+        if rows.is_empty() || rows.iter().any(|row| row.is_empty()) {
+            return Err(PatternError::Empty);
+        }
+        let first = rows[0].len();
+        for (r, row) in rows.iter().enumerate() {
+            if row.len() != first {
+                return Err(PatternError::UnequalRows { row: r, slots: row.len(), first });
+            }
+            let ends = [&row[0], &row[row.len() - 1]];
+            if edge_dummies && (row.len() < 2 || ends.iter().any(|slot| **slot != Slot::Dummy)) {
+                return Err(PatternError::NoEdgeDummy { row: r });
+            }
+        }
+        Ok(Pattern { rows })
+    }
+
+    /// Rows by columns of devices named by `letter`, each row closed by a dummy at both ends.
+    pub fn with_edge_dummies(rows: usize, columns: usize, letter: impl Fn(usize, usize) -> String) -> Pattern {
+        let grid = (0..rows)
+            .map(|r| {
+                let mut row = vec![Slot::Dummy];
+                row.extend((0..columns).map(|c| Slot::Device(letter(r, c))));
+                row.push(Slot::Dummy);
+                row
+            })
+            .collect();
+        Pattern { rows: grid }
+    }
+
+    /// Rows by columns of devices named by `letter`, without dummies.
+    pub fn filled(rows: usize, columns: usize, letter: impl Fn(usize, usize) -> String) -> Pattern {
+        let grid = (0..rows).map(|r| (0..columns).map(|c| Slot::Device(letter(r, c))).collect()).collect();
+        Pattern { rows: grid }
+    }
+
+    pub fn rows(&self) -> usize {
+        self.rows.len()
+    }
+
+    /// Places in each row, dummies included.
+    pub fn columns(&self) -> usize {
+        self.rows[0].len()
+    }
+
+    pub fn slot(&self, row: usize, column: usize) -> &Slot {
+        &self.rows[row][column]
+    }
+
+    /// Fails when a device letter has no nets or nets of another count than the unit's terminals.
+    pub fn check(&self, letters: &Letters, terminals: usize) -> Result<(), PatternError> {
+        for (r, row) in self.rows.iter().enumerate() {
+            for slot in row {
+                if let Slot::Device(letter) = slot {
+                    let nets = letters.get(letter).ok_or_else(|| PatternError::UnknownLetter { row: r, letter: letter.clone() })?;
+                    if nets.len() != terminals {
+                        return Err(PatternError::TerminalCount { letter: letter.clone(), nets: nets.len(), terminals });
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// One unit or dummy as the tiler placed it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Placed {
+    pub name: String,
+    pub row: usize,
+    pub column: usize,
+    pub dummy: bool,
+    pub nets: Vec<String>,
+    pub origin: Point,
+}
+
+/// Draws `unit` at every place of `pattern`, each device letter on its own nets and every dummy on
+/// `dummy_nets`, where `origin` puts it and under the name that `name` gives; `then` adds to each place.
+pub fn place<U: TileUnit>(
+    cell: &mut Cell,
+    unit: &U,
+    pattern: &Pattern,
+    letters: &Letters,
+    dummy_nets: &[String],
+    origin: impl Fn(usize, usize) -> Point,
+    name: impl Fn(usize, usize, bool) -> String,
+    mut then: impl FnMut(&mut Cell, &Placed),
+) -> Result<Vec<Placed>, PatternError> {
+    pattern.check(letters, unit.terminals().len())?;
+    let mut placed = Vec::with_capacity(pattern.rows() * pattern.columns());
+    for r in 0..pattern.rows() {
+        placed.extend(place_row(cell, unit, pattern, r, letters, dummy_nets, &origin, &name, &mut then));
+    }
+    Ok(placed)
+}
+
+/// Draws one row of `pattern` as `place` does, for a pattern already checked against `letters`.
+#[allow(clippy::too_many_arguments)]
+pub fn place_row<U: TileUnit>(
+    cell: &mut Cell,
+    unit: &U,
+    pattern: &Pattern,
+    r: usize,
+    letters: &Letters,
+    dummy_nets: &[String],
+    origin: &impl Fn(usize, usize) -> Point,
+    name: &impl Fn(usize, usize, bool) -> String,
+    then: &mut impl FnMut(&mut Cell, &Placed),
+) -> Vec<Placed> {
+    let mut placed = Vec::with_capacity(pattern.columns());
+    for c in 0..pattern.columns() {
+        let (dummy, nets) = match pattern.slot(r, c) {
+            Slot::Dummy => (true, dummy_nets.to_vec()),
+            Slot::Device(letter) => (false, letters[letter].clone()),
+        };
+        let at = origin(r, c);
+        let one = Placed { name: name(r, c, dummy), row: r, column: c, dummy, nets, origin: at };
+        cell.absorb(&unit.draw(&one.name, &one.nets), at.x, at.y);
+        then(cell, &one);
+        placed.push(one);
+    }
+    placed
 }
 
 // spacing of the array
@@ -72,6 +329,8 @@ pub enum Naming {
     Indexed,
     /// one entry for each unit, row by row, and every net of them in port order
     Named { units: Vec<MosNets>, ports: Vec<String> },
+    /// a grid of device letters with a dummy at both row ends, the nets of each letter, and every net in port order
+    Pattern { pattern: Pattern, letters: BTreeMap<String, MosNets>, ports: Vec<String> },
 }
 
 /// What an array holds beyond its units and dummies.
@@ -113,62 +372,97 @@ impl MosArray {
         self.build_with(name, &Plan::default())
     }
 
-    /// Nets of every unit, row by row, and the port order.
-    fn nets(&self, naming: &Naming) -> Result<(Vec<MosNets>, Vec<String>), ArrayError> {
+    /// The pattern of units and dummies, the nets of each device letter, and the port order.
+    fn nets(&self, naming: &Naming) -> Result<(Pattern, Letters, Vec<String>), ArrayError> {
         let bulk = self.bulk_net();
+        let indexed = |r: usize, c: usize| format!("U{r}_{c}");
         match naming {
             Naming::Indexed => {
-                let mut units = Vec::with_capacity(self.rows * self.columns);
+                let mut letters = Letters::new();
                 let mut ports = Vec::with_capacity(3 * self.rows * self.columns + 1);
                 for r in 0..self.rows {
                     for c in 0..self.columns {
-                        units.push(MosNets {
-                            drain: format!("D_{r}_{c}"),
-                            gate: format!("G_{r}_{c}"),
-                            source: format!("S_{r}_{c}"),
-                            bulk: bulk.into(),
-                        });
-                        for prefix in ["D", "G", "S"] {
-                            ports.push(format!("{prefix}_{r}_{c}"));
-                        }
+                        let nets = [format!("D_{r}_{c}"), format!("G_{r}_{c}"), format!("S_{r}_{c}")];
+                        ports.extend(nets.iter().cloned());
+                        let mut list = nets.to_vec();
+                        list.push(bulk.to_string());
+                        letters.insert(indexed(r, c), list);
                     }
                 }
                 ports.push(bulk.to_string());
-                Ok((units, ports))
+                Ok((Pattern::with_edge_dummies(self.rows, self.columns, indexed), letters, ports))
             }
             Naming::Named { units, ports } => {
-                let fail = |problem: String| Err(ArrayError::Naming(problem));
                 if units.len() != self.rows * self.columns {
-                    return fail(format!("{} units are named for a {}x{} array", units.len(), self.rows, self.columns));
+                    return Err(ArrayError::Naming(format!(
+                        "{} units are named for a {}x{} array",
+                        units.len(),
+                        self.rows,
+                        self.columns
+                    )));
                 }
-
-                // hold the ports to the nets of the units, each once
-                let mut nets: Vec<&str> = vec![bulk];
-                for unit in units {
-                    if unit.bulk != bulk {
-                        return fail(format!("a unit's bulk is {}, not the array's {bulk}", unit.bulk));
+                self.check_ports(units.iter(), ports)?;
+                let letters = units
+                    .iter()
+                    .enumerate()
+                    .map(|(k, unit)| (indexed(k / self.columns, k % self.columns), unit.list()))
+                    .collect();
+                Ok((Pattern::with_edge_dummies(self.rows, self.columns, indexed), letters, ports.clone()))
+            }
+            Naming::Pattern { pattern, letters, ports } => {
+                if (pattern.rows(), pattern.columns()) != (self.rows, self.columns + 2) {
+                    return Err(ArrayError::Naming(format!(
+                        "a pattern of {} rows of {} places is given for a {}x{} array with its dummies",
+                        pattern.rows(),
+                        pattern.columns(),
+                        self.rows,
+                        self.columns
+                    )));
+                }
+                let mut ends = Vec::with_capacity(pattern.rows());
+                for r in 0..pattern.rows() {
+                    let row: Vec<Slot> = (0..pattern.columns()).map(|c| pattern.slot(r, c).clone()).collect();
+                    if row[1..row.len() - 1].contains(&Slot::Dummy) {
+                        return Err(ArrayError::Naming(format!("row {r} of the pattern has a dummy away from its ends")));
                     }
-                    nets.extend([unit.drain.as_str(), unit.gate.as_str(), unit.source.as_str()]);
+                    ends.push(row);
                 }
-                for (k, port) in ports.iter().enumerate() {
-                    if ports[..k].contains(port) {
-                        return fail(format!("port {port} is listed twice"));
-                    }
-                    if !nets.contains(&port.as_str()) {
-                        return fail(format!("port {port} is no net of the array"));
-                    }
-                }
-                if let Some(net) = nets.iter().find(|net| !ports.iter().any(|p| p == *net)) {
-                    return fail(format!("net {net} is no port"));
-                }
-                Ok((units.clone(), ports.clone()))
+                Pattern::from_slots(ends, true).map_err(ArrayError::Pattern)?;
+                self.check_ports(letters.values(), ports)?;
+                let letters = letters.iter().map(|(letter, nets)| (letter.clone(), nets.list())).collect();
+                Ok((pattern.clone(), letters, ports.clone()))
             }
         }
     }
 
+    /// Holds the ports to the nets of the units, each once, and every unit's bulk to the array's.
+    fn check_ports<'a>(&self, units: impl Iterator<Item = &'a MosNets>, ports: &[String]) -> Result<(), ArrayError> {
+        let fail = |problem: String| Err(ArrayError::Naming(problem));
+        let bulk = self.bulk_net();
+        let mut nets: Vec<&str> = vec![bulk];
+        for unit in units {
+            if unit.bulk != bulk {
+                return fail(format!("a unit's bulk is {}, not the array's {bulk}", unit.bulk));
+            }
+            nets.extend([unit.drain.as_str(), unit.gate.as_str(), unit.source.as_str()]);
+        }
+        for (k, port) in ports.iter().enumerate() {
+            if ports[..k].contains(port) {
+                return fail(format!("port {port} is listed twice"));
+            }
+            if !nets.contains(&port.as_str()) {
+                return fail(format!("port {port} is no net of the array"));
+            }
+        }
+        if let Some(net) = nets.iter().find(|net| !ports.iter().any(|p| p == *net)) {
+            return fail(format!("net {net} is no port"));
+        }
+        Ok(())
+    }
+
     /// Lays out the array as `plan` asks, and checks the latch-up distance.
     pub fn build_with(&self, name: &str, plan: &Plan) -> Result<Cell, ArrayError> {
-        let (unit_nets, ports) = self.nets(&plan.naming)?;
+        let (pattern, letters, ports) = self.nets(&plan.naming)?;
         let mut cell = Cell::new(name);
         let unit = self.unit;
         let wf = unit.finger_width();
@@ -218,50 +512,45 @@ impl MosArray {
         }
 
         // draw units and dummies
-        for (r, &y0) in row_y.iter().enumerate() {
-            for slot in 0..slots {
-                let x0 = first_x + slot as Nm * pitch_x;
-                let dummy = slot == 0 || slot == slots - 1;
-                let (name, nets) = if dummy {
-                    let side = if slot == 0 { "L" } else { "R" };
-                    let nets = MosNets {
-                        drain: bulk.into(),
-                        gate: bulk.into(),
-                        source: bulk.into(),
-                        bulk: bulk.into(),
-                    };
-                    (format!("D{side}{r}"), nets)
-                } else {
-                    let c = slot - 1;
-                    (format!("U{r}_{c}"), unit_nets[r * self.columns + c].clone())
-                };
-                let drawn = unit.draw(&name, &nets);
-                cell.absorb(&drawn, x0, y0);
-                cell.instances.push(Instance {
-                    name: name.clone(),
-                    role: if dummy { Role::Dummy } else { Role::Unit },
-                    row: r,
-                    column: slot,
-                    origin: Point::new(x0, y0),
-                    diffusion: unit.diffusion().translate(x0, y0),
-                });
+        pattern.check(&letters, MOS_TERMINALS.len()).map_err(ArrayError::Pattern)?;
+        let dummy_nets = vec![bulk.to_string(); MOS_TERMINALS.len()];
+        let origin = |r: usize, slot: usize| Point::new(first_x + slot as Nm * pitch_x, row_y[r]);
+        let name = |r: usize, slot: usize, dummy: bool| match (dummy, slot) {
+            (true, 0) => format!("DL{r}"),
+            (true, _) => format!("DR{r}"),
+            (false, _) => format!("U{r}_{}", slot - 1),
+        };
+        let mut record_and_strap = |cell: &mut Cell, one: &Placed| {
+            let (x0, y0) = (one.origin.x, one.origin.y);
+            cell.instances.push(Instance {
+                name: one.name.clone(),
+                role: if one.dummy { Role::Dummy } else { Role::Unit },
+                row: one.row,
+                column: one.column,
+                origin: one.origin,
+                diffusion: unit.diffusion().translate(x0, y0),
+            });
 
-                let straps = unit.straps();
-                if dummy {
-                    // tie the dummy's straps to its spine
-                    let (from, to) = if slot == 0 { (spine_left.0, x0) } else { (x0 + length, spine_right.1) };
-                    for strap in straps {
-                        let s = strap.translate(x0, y0);
-                        cell.rect(METAL1, Rect::new(from, s.y0, to, s.y1));
-                    }
-                } else {
-                    for (strap, net) in straps.iter().zip([&nets.drain, &nets.source, &nets.gate]) {
-                        let rect = strap.translate(x0, y0);
-                        cell.label(METAL1_TEXT, net.clone(), rect.center());
-                        cell.pin(net.clone(), METAL1, rect);
-                    }
+            let straps = unit.straps();
+            if one.dummy {
+                // tie the dummy's straps to its spine
+                let (from, to) = if one.column == 0 { (spine_left.0, x0) } else { (x0 + length, spine_right.1) };
+                for strap in straps {
+                    let s = strap.translate(x0, y0);
+                    cell.rect(METAL1, Rect::new(from, s.y0, to, s.y1));
+                }
+            } else {
+                let nets = MosNets::from_list(&one.nets);
+                for (strap, net) in straps.iter().zip([&nets.drain, &nets.source, &nets.gate]) {
+                    let rect = strap.translate(x0, y0);
+                    cell.label(METAL1_TEXT, net.clone(), rect.center());
+                    cell.pin(net.clone(), METAL1, rect);
                 }
             }
+        };
+        for r in 0..self.rows {
+            place_row(&mut cell, &unit, &pattern, r, &letters, &dummy_nets, &origin, &name, &mut record_and_strap);
+            let y0 = row_y[r];
 
             if in_nwell {
                 let x0 = first_x - PSD_C.value;
@@ -345,5 +634,83 @@ mod tests {
             assert!(row[1..5].iter().all(|i| i.role == Role::Unit));
         }
         assert_eq!(cell.ports.len(), 3 * 4 * 3 + 1);
+    }
+
+    fn two_letters() -> Letters {
+        let nets = |drain: &str| vec![drain.to_string(), "G".into(), "S".into(), "VSS".into()];
+        Letters::from([("A".to_string(), nets("DA")), ("B".to_string(), nets("DB"))])
+    }
+
+    #[test]
+    fn refuses_a_garbled_pattern() {
+        let letters = two_letters();
+        let cases: [(&[&str], PatternError); 6] = [
+            (&["D A X D"], PatternError::UnknownLetter { row: 0, letter: "X".into() }),
+            (&["D A B D", "D A B A D"], PatternError::UnequalRows { row: 1, slots: 5, first: 4 }),
+            (&["A B A D"], PatternError::NoEdgeDummy { row: 0 }),
+            (&["D A B D", "D A B A"], PatternError::NoEdgeDummy { row: 1 }),
+            (&[], PatternError::Empty),
+            (&["D A D", "  "], PatternError::Empty),
+        ];
+        for (rows, expected) in cases {
+            let result = Pattern::parse(rows, &letters, true);
+            println!("{rows:?}: {result:?}");
+            assert_eq!(result, Err(expected));
+        }
+        assert!(Pattern::parse(&["A B A D"], &letters, false).is_ok());
+        assert!(Pattern::parse(&["D"], &letters, true).is_err());
+    }
+
+    #[test]
+    fn refuses_a_letter_with_the_wrong_count_of_nets() {
+        let mut letters = two_letters();
+        let pattern = Pattern::parse(&["D A B D"], &letters, true).unwrap();
+        letters.get_mut("B").unwrap().pop();
+        assert_eq!(
+            pattern.check(&letters, 4),
+            Err(PatternError::TerminalCount { letter: "B".into(), nets: 3, terminals: 4 })
+        );
+    }
+
+    #[test]
+    fn builds_an_interdigitated_row_on_each_letters_nets() {
+        let unit = UnitMos::new(Device::HvNmos, 2000, 500, 2).unwrap();
+        let letters = two_letters();
+        let pattern = Pattern::parse(&["D A B B A D"], &letters, true).unwrap();
+        let mos = letters.iter().map(|(letter, nets)| (letter.clone(), MosNets::from_list(nets))).collect();
+        let ports = ["DA", "DB", "G", "S", "VSS"].map(String::from).to_vec();
+        let naming = Naming::Pattern { pattern, letters: mos, ports: ports.clone() };
+        let cell = MosArray::new(unit, 1, 4).unwrap().build_with("pair", &Plan { ring: false, naming }).unwrap();
+        assert_eq!(cell.ports, ports);
+
+        // read each unit's drain from its device line and from its drain strap's pin
+        let expected = [("U0_0", "DA"), ("U0_1", "DB"), ("U0_2", "DB"), ("U0_3", "DA")];
+        for (name, drain) in expected {
+            let device = cell.devices.iter().find(|d| d.name == name).unwrap();
+            println!("{name}: {:?}", device.nets());
+            assert_eq!(device.nets(), [drain, "G", "S", "VSS"]);
+            let instance = cell.instances.iter().find(|i| i.name == name).unwrap();
+            let strap = unit.straps()[0].translate(instance.origin.x, instance.origin.y);
+            let pin = cell.pins.iter().find(|p| p.rect == strap).unwrap();
+            assert_eq!(pin.net, drain, "{name}");
+        }
+        let dummies: Vec<_> = cell.devices.iter().filter(|d| d.name.starts_with('D')).collect();
+        assert_eq!(dummies.len(), 2);
+        assert!(dummies.iter().all(|d| d.nets() == ["VSS"; 4]));
+    }
+
+    #[test]
+    fn refuses_a_pattern_that_does_not_fit_the_array() {
+        let unit = UnitMos::new(Device::HvNmos, 2000, 500, 2).unwrap();
+        let letters = two_letters();
+        let mos: BTreeMap<String, MosNets> = letters.iter().map(|(l, n)| (l.clone(), MosNets::from_list(n))).collect();
+        let ports = ["DA", "DB", "G", "S", "VSS"].map(String::from).to_vec();
+        for rows in [&["D A B D"][..], &["D A D B D"][..], &["A B A B D"][..]] {
+            let pattern = Pattern::parse(rows, &letters, false).unwrap();
+            let naming = Naming::Pattern { pattern, letters: mos.clone(), ports: ports.clone() };
+            let result = MosArray::new(unit, 1, 3).unwrap().build_with("pair", &Plan { ring: false, naming });
+            println!("{rows:?}: {:?}", result.as_ref().err());
+            assert!(result.is_err(), "{rows:?}");
+        }
     }
 }

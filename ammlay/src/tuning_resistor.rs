@@ -28,6 +28,7 @@ mod tests {
     use crate::cells::{self, Options};
     use crate::geometry::Rect;
     use crate::placement::Role;
+    use crate::placement::Value::{Count, Length};
     use crate::primitives::unit_mos::UnitMos;
     use crate::sizes;
     use crate::tech::*;
@@ -46,14 +47,14 @@ mod tests {
         println!("devices: {:?}", cell.devices);
         assert_eq!(cell.devices.len(), 3);
         for device in &cell.devices {
-            assert_eq!((device.device, device.w, device.l, device.fingers), (Device::HvNmos, 13_500, 1_800, 3));
+            let sizes = (device.model, device.param("w"), device.param("l"), device.param("ng"));
+            assert_eq!(sizes, (Device::HvNmos.model(), Some(Length(13_500)), Some(Length(1_800)), Some(Count(3))));
         }
-        let unit = cell.devices.iter().find(|d| d.drain != "VSS").unwrap();
-        let nets = [&unit.drain, &unit.gate, &unit.source, &unit.bulk];
-        assert_eq!(nets, ["XP", "VC", "XN", "VSS"]);
-        let dummies: Vec<_> = cell.devices.iter().filter(|d| d.drain == "VSS").collect();
+        let unit = cell.devices.iter().find(|d| d.net("d") != Some("VSS")).unwrap();
+        assert_eq!(unit.nets(), ["XP", "VC", "XN", "VSS"]);
+        let dummies: Vec<_> = cell.devices.iter().filter(|d| d.net("d") == Some("VSS")).collect();
         assert_eq!(dummies.len(), 2);
-        assert!(dummies.iter().all(|d| [&d.gate, &d.source, &d.bulk].iter().all(|n| n.as_str() == "VSS")));
+        assert!(dummies.iter().all(|d| d.nets().iter().all(|n| *n == "VSS")));
         let roles: Vec<Role> = cell.instances.iter().map(|i| i.role).collect();
         assert_eq!(roles, [Role::Dummy, Role::Unit, Role::Dummy]);
     }

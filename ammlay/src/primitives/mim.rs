@@ -1,8 +1,10 @@
 //! MIM capacitor array
 
-use crate::geometry::{floor_grid, um, Nm, Rect, GRID};
-use crate::placement::{Capacitor, Cell};
+use crate::geometry::{floor_grid, um, Nm, Point, Rect, GRID};
+use crate::netlist::CAPACITOR_MODEL;
+use crate::placement::{Cell, DeviceInstance, Value};
 use crate::tech::*;
+use crate::tiler::{self, Letters, Pattern};
 use std::fmt;
 
 /// Unit side of the capacitor tiles.
@@ -13,6 +15,9 @@ pub const PIN_DEPTH: Nm = TM1_A.value;
 
 /// Space from a unit's edge to its TopVia1: MIM.d inside the unit, TV1.d where the TopMetal1 ends at the edge.
 pub const VIA_MARGIN: Nm = if MIM_D.value > TV1_D.value { MIM_D.value } else { TV1_D.value };
+
+/// Terminals of a cap_cmim unit in the model's order.
+pub const MIM_TERMINALS: [&str; 2] = ["plus", "minus"];
 
 /// One cap_cmim unit of w by l.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -107,6 +112,28 @@ impl MimUnit {
         self.w as i128 * self.l as i128
     }
 
+    /// The unit's device line, top plate first.
+    pub fn device(&self, name: &str, top: &str, bottom: &str) -> DeviceInstance {
+        let params = [("w", Value::Length(self.w)), ("l", Value::Length(self.l))];
+        DeviceInstance::new(name, CAPACITOR_MODEL, &[(MIM_TERMINALS[0], top), (MIM_TERMINALS[1], bottom)], &params)
+    }
+
+    /// Draws the unit and its vias with its lower-left corner at the origin.
+    pub fn draw(&self, name: &str, top: &str, bottom: &str) -> Cell {
+        let mut cell = Cell::new(name);
+        cell.rect(MIM, self.body());
+        for via in self.vias() {
+            cell.rect(TOPVIA1, via);
+        }
+        cell.devices.push(self.device(name, top, bottom));
+        cell
+    }
+
+    /// The MIM plate of the unit, which is also its frame.
+    pub fn body(&self) -> Rect {
+        Rect::new(0, 0, self.w, self.l)
+    }
+
     /// TopVia1 squares over a unit whose lower-left corner is at the origin.
     pub fn vias(&self) -> Vec<Rect> {
         let pitch = TV1_A.value + TV1_B.value;
@@ -126,6 +153,9 @@ impl MimUnit {
         vias
     }
 }
+
+/// The device letter of every unit of a capacitor array.
+const UNIT: &str = "C";
 
 /// Rows by columns of one MIM unit, every top plate on one net and every bottom plate on another.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -166,23 +196,11 @@ impl MimArray {
         let height = self.rows as Nm * (l + space) - space;
 
         // draw the units and their vias
-        let vias = self.unit.vias();
-        for r in 0..self.rows {
-            for c in 0..self.columns {
-                let (x0, y0) = (c as Nm * (w + space), r as Nm * (l + space));
-                cell.rect(MIM, Rect::new(x0, y0, x0 + w, y0 + l));
-                for via in &vias {
-                    cell.rect(TOPVIA1, via.translate(x0, y0));
-                }
-                cell.capacitors.push(Capacitor {
-                    name: format!("C{r}_{c}"),
-                    w,
-                    l,
-                    top: top.to_string(),
-                    bottom: bottom.to_string(),
-                });
-            }
-        }
+        let letters = Letters::from([(UNIT.to_string(), vec![top.to_string(), bottom.to_string()])]);
+        let pattern = Pattern::filled(self.rows, self.columns, |_, _| UNIT.to_string());
+        let origin = |r: usize, c: usize| Point::new(c as Nm * (w + space), r as Nm * (l + space));
+        tiler::place(&mut cell, &self.unit, &pattern, &letters, &[], origin, |r, c, _| format!("C{r}_{c}"), |_, _| {})
+            .expect("every unit of a capacitor array is the one device");
 
         // join the top plates over the array, its edges on the outer unit edges
         cell.rect(TOPMETAL1, Rect::new(0, 0, width, height));
@@ -225,8 +243,9 @@ mod tests {
             let cell = built(rows, columns, 10_000, 10_000);
             println!("{rows}x{columns}: {} units", on(&cell, MIM).len());
             assert_eq!(on(&cell, MIM).len(), rows * columns);
-            assert_eq!(cell.capacitors.len(), rows * columns);
-            assert!(cell.capacitors.iter().all(|c| (c.w, c.l) == (10_000, 10_000)));
+            assert_eq!(cell.devices.len(), rows * columns);
+            let side = Some(Value::Length(10_000));
+            assert!(cell.devices.iter().all(|c| (c.model, c.param("w"), c.param("l")) == (CAPACITOR_MODEL, side, side)));
         }
     }
 
@@ -276,7 +295,7 @@ mod tests {
     fn puts_each_plate_and_its_pin_on_its_layer() {
         let cell = built(2, 2, 10_000, 10_000);
         assert_eq!(cell.ports, ["TOP", "BOT"]);
-        assert!(cell.capacitors.iter().all(|c| c.top == "TOP" && c.bottom == "BOT"));
+        assert!(cell.devices.iter().all(|c| c.net("plus") == Some("TOP") && c.net("minus") == Some("BOT")));
         let units = on(&cell, MIM).into_iter().reduce(|a, b| a.union(&b)).unwrap();
         for (net, layer, text) in [("TOP", TOPMETAL1, TOPMETAL1_TEXT), ("BOT", METAL5, METAL5_TEXT)] {
             let pins: Vec<_> = cell.pins.iter().filter(|p| p.net == net).collect();

@@ -1,7 +1,7 @@
 //! Unit thick-oxide MOS cell
 
 use crate::geometry::{floor_grid, um, Nm, Rect, GRID};
-use crate::placement::{Cell, DeviceInstance};
+use crate::placement::{Cell, DeviceInstance, Value};
 use crate::tech::*;
 use std::fmt;
 
@@ -67,6 +67,21 @@ pub struct MosNets {
     pub gate: String,
     pub source: String,
     pub bulk: String,
+}
+
+/// Terminals of a MOS unit in the model's order.
+pub const MOS_TERMINALS: [&str; 4] = ["d", "g", "s", "b"];
+
+impl MosNets {
+    /// The nets in the order of MOS_TERMINALS.
+    pub fn list(&self) -> Vec<String> {
+        vec![self.drain.clone(), self.gate.clone(), self.source.clone(), self.bulk.clone()]
+    }
+
+    /// Takes the nets in the order of MOS_TERMINALS.
+    pub fn from_list(nets: &[String]) -> MosNets {
+        MosNets { drain: nets[0].clone(), gate: nets[1].clone(), source: nets[2].clone(), bulk: nets[3].clone() }
+    }
 }
 
 // vertical frame of a unit, relative to the bottom of its diffusion
@@ -221,18 +236,20 @@ impl UnitMos {
             cell.rect(METAL1, strap);
         }
 
-        cell.devices.push(DeviceInstance {
-            name: name.to_string(),
-            device: self.device,
-            w: self.w,
-            l: self.l,
-            fingers: self.fingers,
-            drain: nets.drain.clone(),
-            gate: nets.gate.clone(),
-            source: nets.source.clone(),
-            bulk: nets.bulk.clone(),
-        });
+        cell.devices.push(self.device(name, nets));
         cell
+    }
+
+    /// The unit's device line with its nets.
+    pub fn device(&self, name: &str, nets: &MosNets) -> DeviceInstance {
+        let terminals = [
+            (MOS_TERMINALS[0], nets.drain.as_str()),
+            (MOS_TERMINALS[1], nets.gate.as_str()),
+            (MOS_TERMINALS[2], nets.source.as_str()),
+            (MOS_TERMINALS[3], nets.bulk.as_str()),
+        ];
+        let params = [("w", Value::Length(self.w)), ("l", Value::Length(self.l)), ("ng", Value::Count(self.fingers))];
+        DeviceInstance::new(name, self.device.model(), &terminals, &params)
     }
 
     /// Strap rectangles of drain, source and gate, relative to the diffusion origin.

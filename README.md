@@ -55,6 +55,8 @@ An array holds its unit devices in rows, and each row ends in a dummy device at 
 
 The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. This request-side netlist has its own model names, number format and reader, and the comparison is exact on the subcircuit name and port order but takes the device lines in any order. signoff's LVS then compares the layout with the netlister's output.
 
+The tiler is generic over the unit. A MOS unit and a cap_cmim unit each draw themselves on the nets that they are given and write their own device line, and a device holds its terminals as a list (d g s b for a MOS, plus and minus for a cap_cmim). The array's pattern is data, one row of letters per array row, such as `D A B B A D`, where `D` is a dummy and every other letter a device with its own nets, so interdigitated rows can be asked for. The tiler refuses an unknown letter, rows of unequal length, a letter with the wrong number of nets, and a row without its end dummies where the pattern asks for them. Today's arrays are patterns with one letter per unit; a dummy away from the row ends is refused, because nothing ties its straps to the bulk.
+
 The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p45_nf1) hold both netlists to a fixed text, and the ring tiles of the same names to the same text under their own names. `cargo test` also checks each of their model and parameter names against the kit's HV MOS model library under `PDK_ROOT` (`/opt/pdk` when it is unset), and fails when that library is missing.
 
 ## Capacitor arrays
