@@ -5,8 +5,9 @@ use crate::netlist;
 use crate::placement::Cell;
 use crate::pole_core;
 use crate::primitives::mim::{self, MimArray, MimUnit};
+use crate::primitives::mirror::{self, Mirror};
 use crate::primitives::unit_mos::UnitMos;
-use crate::reference::{self, ArrayRequest, CapacitorRequest};
+use crate::reference::{self, ArrayRequest, CapacitorRequest, MirrorRequest};
 use crate::sizes;
 use crate::spacing;
 use crate::tech::{self, Device};
@@ -158,6 +159,50 @@ pub fn parse_mim_name(name: &str) -> Result<MimName, String> {
     Ok(parsed)
 }
 
+/// A parsed mirror tile name: device, rows and columns of groups, and the ratio list.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MirrorName {
+    pub device: Device,
+    pub rows: usize,
+    pub columns: usize,
+    pub ratios: Vec<u32>,
+}
+
+/// The ratio list of a mirror tile whose name gives none.
+pub const MIRROR_RATIOS: [u32; 2] = [1, 2];
+
+/// Reads a mirror tile name such as nmirror_2x3 (ratio 1:2) or pmirror_1x1_r1-1-1 ('-' stands for ':').
+pub fn parse_mirror_name(name: &str) -> Result<MirrorName, String> {
+    let form = "nmirror_ROWSxCOLUMNS[_rRATIOS] or pmirror_..., such as nmirror_2x3 or pmirror_1x1_r1-1-1";
+    let mut fields = name.split('_');
+    let device = match fields.next() {
+        Some("nmirror") => Device::HvNmos,
+        Some("pmirror") => Device::HvPmos,
+        _ => return Err(format!("cell name '{name}' is not {form}")),
+    };
+    let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
+    let (rows, columns) = size
+        .split_once('x')
+        .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
+    let count = |text: &str| {
+        if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
+            return Err(format!("cell '{name}': '{text}' is not a whole number"));
+        }
+        text.parse::<u32>().map(|n| n as usize).map_err(|_| format!("cell '{name}': {text} is too large a number"))
+    };
+    let mut parsed = MirrorName { device, rows: count(rows)?, columns: count(columns)?, ratios: MIRROR_RATIOS.to_vec() };
+    if let Some(field) = fields.next() {
+        let text = field
+            .strip_prefix('r')
+            .ok_or_else(|| format!("cell '{name}': field '{field}' is not rRATIOS; the form is {form}"))?;
+        parsed.ratios = mirror::parse_ratios(&text.replace('-', ":")).map_err(|e| format!("cell '{name}': {e}"))?;
+    }
+    if let Some(field) = fields.next() {
+        return Err(format!("cell '{name}': field '{field}' follows the ratio list, which comes last; the form is {form}"));
+    }
+    Ok(parsed)
+}
+
 /// A cell with its views, before anything is written.
 pub struct Built {
     pub cell: Cell,
@@ -182,6 +227,9 @@ fn build_views(name: &str, options: &Options) -> Result<Built, String> {
     }
     if name.starts_with("mim_") {
         return build_capacitor(name);
+    }
+    if name.starts_with("nmirror_") || name.starts_with("pmirror_") {
+        return build_mirror(name, options);
     }
     let parsed = parse_name(name)?;
     let (device, rows, columns) = (parsed.device, parsed.rows, parsed.columns);
@@ -234,6 +282,33 @@ fn build_capacitor(name: &str) -> Result<Built, String> {
     let spice = netlist::write(&cell);
     let request = CapacitorRequest { w: parsed.w, l: parsed.l, rows: parsed.rows, columns: parsed.columns };
     let expected = reference::capacitor_netlist(name, &request);
+    reference::compare(&spice, &expected)
+        .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
+    Ok(Built { cell, spice, expected })
+}
+
+/// Builds a cascoded mirror tile of the build's unit size and holds it to the request-side netlist.
+fn build_mirror(name: &str, options: &Options) -> Result<Built, String> {
+    let parsed = parse_mirror_name(name)?;
+    let unit = UnitMos::new(parsed.device, options.w, options.l, options.fingers).map_err(|e| format!("cell '{name}': {e}"))?;
+    if parsed.rows == 0 || parsed.columns == 0 {
+        return Err(format!("cell '{name}': a mirror needs at least one row and one column of groups"));
+    }
+    let mirror = Mirror { unit, cascode: unit, ratios: parsed.ratios.clone(), rows: parsed.rows, columns: parsed.columns };
+    let cell = mirror.build(name).map_err(|e| format!("cell '{name}': {e}"))?;
+    check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
+    let spice = netlist::write(&cell);
+    let request = MirrorRequest {
+        name: name.to_string(),
+        device: parsed.device,
+        w: options.w,
+        l: options.l,
+        fingers: options.fingers,
+        ratios: parsed.ratios,
+        rows: parsed.rows,
+        columns: parsed.columns,
+    };
+    let expected = reference::mirror_netlist(&request);
     reference::compare(&spice, &expected)
         .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
     Ok(Built { cell, spice, expected })

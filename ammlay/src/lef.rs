@@ -11,7 +11,8 @@ use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
 /// Routing layers that the cells draw, from the lowest.
-const METALS: [Layer; 3] = [crate::tech::METAL1, crate::tech::METAL5, crate::tech::TOPMETAL1];
+const METALS: [Layer; 5] =
+    [crate::tech::METAL1, crate::tech::METAL2, crate::tech::METAL3, crate::tech::METAL5, crate::tech::TOPMETAL1];
 
 fn um(nm: Nm) -> LefDecimal {
     LefDecimal::new(nm, 3).normalize()

@@ -150,6 +150,56 @@ pub fn pole_core_netlist(name: &str, resistor: (i64, i64, u32), capacitor: &Capa
     wrap(name, "IN ZN XP XN VC VSS", &lines)
 }
 
+/// What was asked of a cascoded mirror: device, unit size, ratio list and the count of groups, never the placement.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MirrorRequest {
+    pub name: String,
+    pub device: Device,
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+    pub ratios: Vec<u32>,
+    pub rows: usize,
+    pub columns: usize,
+}
+
+/// Writes the mirror that the request implies: in every group, each unit of each output as a mirror device from its
+/// own stack net to the rail with its gate on IREF, under a cascode from OUTk (IREF for the reference) with its gate
+/// on VCASC, and a shorted dummy at both ends of every mirror row and every cascode row.
+pub fn mirror_netlist(request: &MirrorRequest) -> String {
+    let rail = bulk_net(request.device);
+    let size = format!(
+        "{} w={} l={} ng={}",
+        kit_model(request.device),
+        spice_length(request.w),
+        spice_length(request.l),
+        request.fingers
+    );
+    let output = |k: usize| if k == 0 { "IREF".to_string() } else { format!("OUT{k}") };
+    let mut lines = Vec::new();
+
+    // two rows of units for each row of groups, each with its two dummies
+    for row in 0..2 * request.rows {
+        lines.push(format!("XDL{row} {rail} {rail} {rail} {rail} {size}"));
+        lines.push(format!("XDR{row} {rail} {rail} {rail} {rail} {size}"));
+    }
+
+    // every stack of every group
+    for group in 0..request.rows * request.columns {
+        for (k, &count) in request.ratios.iter().enumerate() {
+            for unit in 0..count {
+                let middle = if k == 0 { format!("NR_{group}_{unit}") } else { format!("N{k}_{group}_{unit}") };
+                lines.push(format!("XM{k}_{group}_{unit} {middle} IREF {rail} {rail} {size}"));
+                lines.push(format!("XK{k}_{group}_{unit} {} VCASC {middle} {rail} {size}", output(k)));
+            }
+        }
+    }
+
+    let mut ports: Vec<String> = (0..request.ratios.len()).map(output).collect();
+    ports.extend(["VCASC".to_string(), rail.to_string()]);
+    wrap(&request.name, &ports.join(" "), &lines)
+}
+
 /// One subcircuit as the comparison sees it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Reading {

@@ -1,6 +1,7 @@
 //! Layout primitives
 
 pub mod mim;
+pub mod mirror;
 pub mod ring;
 pub mod tie;
 pub mod unit_mos;

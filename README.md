@@ -82,6 +82,31 @@ The array has no dummy units, no ring and no substrate tie. Its units are in par
 
 The build holds the netlister's output to a request-side netlist written from the unit size and count alone, with every unit as `TOP BOT cap_cmim w=.. l=..`, the top plate first as in the kit's model. The fault `mim_spacing_cut` of `signoff/tiles.toml` cuts the space between units to 0.5 um in a copy of the crate, and signoff's faults check requires the kit's DRC to fail on it.
 
+## Cascoded mirror arrays
+
+A mirror array holds rows by columns of groups. A group holds the units of the reference and of every copy that the ratio list asks for, so a 1:2 group has one reference unit and two copy units. Each unit is a stack of two devices of the same size: the mirror device, with its source on the rail, and its cascode directly above it. The mirror devices of one row of groups lie in one array row and their cascodes in the row above, in the same order, so every stack stands in one column. Along a row the reference's units lie in the middle of each group and each copy's units are dealt to both sides in turn, so a 1:2 row of two groups reads `D C R C C R C D` in the tiler's pattern. Every row ends in a dummy at both sides.
+
+The reference is diode-connected as a simple cascoded mirror: its cascode's drain is IREF, and IREF is also the gate of every mirror device. The cascode gates are VCASC, which the user biases. The schematic is therefore a plain cascoded mirror whose output compliance is one overdrive lower than that of a low-voltage cascode.
+
+| Port | Net |
+|---|---|
+| IREF | the reference's cascode drains and every mirror gate |
+| OUT1 to OUTn | the cascode drains of each copy, in the order of the ratio list |
+| VCASC | every cascode gate |
+| VSS or VDD | the rail, which is the sources of the mirror devices and the bulk (VSS for nmos, VDD for pmos) |
+
+Each stack has its own node between the mirror device and its cascode, named `NR_g_u` for the reference and `Nk_g_u` for copy k, group g and unit u. These nodes are no ports and carry no label. The routes are drawn with the route module:
+
+- Metal1 along each mirror row joins the mirror gates, and along each cascode row the cascode gates.
+- Metal1 along the source straps of each mirror row joins the sources to the rail through the dummies' straps.
+- A Metal2 jog joins each mirror drain to the source of its cascode.
+- A Metal2 track over each column lands on every cascode drain of the column, and on every mirror gate where the column is the reference's, and rises to a Metal3 line of its output above the array, which joins the columns of that output.
+- Where there is more than one row of groups, a Metal2 track over the first column joins the cascode gates of every row.
+
+The route tracks fit over a unit of two fingers only, so the mirror refuses any other finger count and a gate too short to leave room for its three tracks (the default 2/0.5 um unit has exactly enough). The tiler draws one unit size in an array, so the cascode unit must equal the mirror unit. A ratio list is two or more whole numbers from 1 to 16 apart by colons, such as `1:2` or `1:1:1`.
+
+The tiles are named `nmirror_RxC` and `pmirror_RxC`, with the ratio 1:2 and the build's unit size, and a name may end in a ratio field such as `_r1-1-1`, where a dash stands for the colon. The build holds the netlister's output to a request-side netlist written from the ratio list, the unit size and the count of groups alone. `signoff/tiles.toml` lists both devices from 1x1 to 4x4 groups (32 tiles).
+
 ## Guard rings
 
 A ring tile is its plain array inside a guard ring of the bulk's kind. An nmos array gets a substrate ring, a p+ tie of Activ in pSD on `VSS`. A pmos array gets an N-well ring, an n+ tie of Activ without pSD on `VDD`, and the array's NWell grows to enclose the ring by NW.e1. ThickGateOx covers the ring as it covers the ties inside. The ring's Metal1 carries the bulk's pins and label, and Metal1 bridges join it to the array's tie strips and spines, so the whole bulk net is one piece of metal. A ring adds no device, so a ring tile has the netlist and the ports of its plain tile.
@@ -128,7 +153,7 @@ The build holds the netlister's output to a request-side netlist with the tuning
 
 ## Routes
 
-The module `route` draws straps, tracks and via stacks on Metal1 to Metal3 with Via1 and Via2, every width, spacing, enclosure and area from the rule table in tech. A track joins the terminals of one net, reaching a terminal off its line by a short branch and a via stack. A route is checked whole before anything is drawn, and it is refused, with both net names, the layer and the rule, when it would touch or come closer than the layer's spacing to a shape of another net or to metal whose net is unknown. No cell uses routes yet. A via stack drawn alone leaves its end pads to the metal that it lands on, so it needs landing metal of at least M1.d and M3.d area.
+The module `route` draws straps, tracks and via stacks on Metal1 to Metal3 with Via1 and Via2, every width, spacing, enclosure and area from the rule table in tech. A track joins the terminals of one net, reaching a terminal off its line by a short branch and a via stack. A route is checked whole before anything is drawn, and it is refused, with both net names, the layer and the rule, when it would touch or come closer than the layer's spacing to a shape of another net or to metal whose net is unknown. The cascoded mirror arrays are the cells that use routes. A via stack drawn alone leaves its end pads to the metal that it lands on, so it needs landing metal of at least M1.d and M3.d area.
 
 ## Wide-line spacing
 
@@ -148,7 +173,7 @@ The kit applies M1.e only over a run above 1 um, and marks TM2.bR as recommended
 
 | Configuration | Cells | Bench |
 |---|---|---|
-| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), and capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles |
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), and nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles |
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
 | `signoff/allpass.toml` | the all-pass section, with the locked specification, and the layouts of the tuning resistor and the pole core (drc, lvs, pex and lef) | none yet |
 
@@ -164,7 +189,7 @@ The Python package in `sizing/` sizes the section's tuning network from ngspice 
 
 | Path | Contents |
 |---|---|
-| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips), `tiler`, `latchup` (latch-up distances from the drawn shapes), `netlist`, `reference` (netlists from the request), `sizes` (the sizing package's sizes file), `gds`, `lef`, `cells` and the `ammlay` command |
+| `ammlay/` | the crate: `tech` (layers and rules), `geometry`, `placement`, `primitives` (unit MOS, tie strips, cascoded mirror), `tiler`, `latchup` (latch-up distances from the drawn shapes), `netlist`, `reference` (netlists from the request), `sizes` (the sizing package's sizes file), `gds`, `lef`, `cells` and the `ammlay` command |
 | `ammlay/benches/` | the generator benchmark against the kit's KLayout PCells |
 | `lef/` | the committed LEF abstracts of the tiles, written by ammlay |
 | `tests/cases/` | golden netlists and deliberately bad cases for the Rust tests |
