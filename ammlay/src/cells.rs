@@ -64,6 +64,22 @@ pub struct CellName {
     pub ring: bool,
 }
 
+/// Reads a whole number of a cell name.
+fn whole_number(name: &str, text: &str) -> Result<u32, String> {
+    if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
+        return Err(format!("cell '{name}': '{text}' is not a whole number"));
+    }
+    text.parse::<u32>().map_err(|_| format!("cell '{name}': {text} is too large a number"))
+}
+
+/// Reads the ROWSxCOLUMNS field of a cell name.
+fn array_size(name: &str, size: &str) -> Result<(usize, usize), String> {
+    let (rows, columns) = size
+        .split_once('x')
+        .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
+    Ok((whole_number(name, rows)? as usize, whole_number(name, columns)? as usize))
+}
+
 /// Reads a cell name such as nmos_2x3, nmos_2x3_w12_l0p5_nf4 ('p' is the decimal point) or nmos_2x3_ring.
 pub fn parse_name(name: &str) -> Result<CellName, String> {
     let form = "DEVICE_ROWSxCOLUMNS[_wW][_lL][_nfN][_ring], such as nmos_2x3, pmos_1x2_w4_l0p5_nf2 or nmos_2x3_ring";
@@ -72,19 +88,12 @@ pub fn parse_name(name: &str) -> Result<CellName, String> {
     let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
     let device = Device::parse(device)
         .ok_or_else(|| format!("cell '{name}': unknown device '{device}' (known: nmos, pmos)"))?;
-    let (rows, columns) = size
-        .split_once('x')
-        .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
-    let count = |text: &str| {
-        if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
-            return Err(format!("cell '{name}': '{text}' is not a whole number"));
-        }
-        text.parse::<u32>().map_err(|_| format!("cell '{name}': {text} is too large a number"))
-    };
+    let (rows, columns) = array_size(name, size)?;
+    let count = |text: &str| whole_number(name, text);
     let mut parsed = CellName {
         device,
-        rows: count(rows)? as usize,
-        columns: count(columns)? as usize,
+        rows,
+        columns,
         w: None,
         l: None,
         fingers: None,
@@ -131,16 +140,8 @@ pub fn parse_mim_name(name: &str) -> Result<MimName, String> {
         return Err(format!("cell name '{name}' is not {form}"));
     }
     let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
-    let (rows, columns) = size
-        .split_once('x')
-        .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
-    let count = |text: &str| {
-        if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
-            return Err(format!("cell '{name}': '{text}' is not a whole number"));
-        }
-        text.parse::<u32>().map(|n| n as usize).map_err(|_| format!("cell '{name}': {text} is too large a number"))
-    };
-    let mut parsed = MimName { rows: count(rows)?, columns: count(columns)?, w: mim::DEFAULT_SIDE, l: mim::DEFAULT_SIDE };
+    let (rows, columns) = array_size(name, size)?;
+    let mut parsed = MimName { rows, columns, w: mim::DEFAULT_SIDE, l: mim::DEFAULT_SIDE };
     let (mut w, mut l) = (None, None);
     for field in fields {
         let length = |text: &str| parse_um(&text.replace('p', ".")).map_err(|e| format!("cell '{name}': {e}"));
@@ -181,16 +182,8 @@ pub fn parse_mirror_name(name: &str) -> Result<MirrorName, String> {
         _ => return Err(format!("cell name '{name}' is not {form}")),
     };
     let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
-    let (rows, columns) = size
-        .split_once('x')
-        .ok_or_else(|| format!("cell '{name}': size '{size}' is not ROWSxCOLUMNS"))?;
-    let count = |text: &str| {
-        if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
-            return Err(format!("cell '{name}': '{text}' is not a whole number"));
-        }
-        text.parse::<u32>().map(|n| n as usize).map_err(|_| format!("cell '{name}': {text} is too large a number"))
-    };
-    let mut parsed = MirrorName { device, rows: count(rows)?, columns: count(columns)?, ratios: MIRROR_RATIOS.to_vec() };
+    let (rows, columns) = array_size(name, size)?;
+    let mut parsed = MirrorName { device, rows, columns, ratios: MIRROR_RATIOS.to_vec() };
     if let Some(field) = fields.next() {
         let text = field
             .strip_prefix('r')
