@@ -49,7 +49,10 @@ def run_in(folder, deck_text, name="deck", timeout=600):
                           capture_output=True, text=True, timeout=timeout)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
-    lowered = output.lower()
+
+    # scan the messages, leaving out the title and the printed figures, whose names may hold "error"
+    messages = [line for line in output.splitlines() if not VALUE.match(line) and not line.startswith("Circuit:")]
+    lowered = "\n".join(messages).lower()
     if done.returncode != 0 or any(word in lowered for word in FAILURES):
         raise SimulationError(f"ngspice failed on {name} in {folder}\n{output[-3000:]}")
     return done.stdout

@@ -105,7 +105,7 @@ Each stack has its own node between the mirror device and its cascode, named `NR
 
 The route tracks fit over a unit of two fingers only, so the mirror refuses any other finger count and a gate too short to leave room for its three tracks (the default 2/0.5 um unit has exactly enough). The tiler draws one unit size in an array, so the cascode unit must equal the mirror unit. A ratio list is two or more whole numbers from 1 to 16 apart by colons, such as `1:2` or `1:1:1`.
 
-The tiles are named `nmirror_RxC` and `pmirror_RxC`, with the ratio 1:2 and the build's unit size, and a name may end in a ratio field such as `_r1-1-1`, where a dash stands for the colon. The build holds the netlister's output to a request-side netlist written from the ratio list, the unit size and the count of groups alone. `signoff/tiles.toml` lists both devices from 1x1 to 4x4 groups (32 tiles).
+The tiles are named `nmirror_RxC` and `pmirror_RxC`, with the ratio 1:2 and the build's unit size, and a name may end in a ratio field such as `_r1-1-1`, where a dash stands for the colon. The build holds the netlister's output to a request-side netlist written from the ratio list, the unit size and the count of groups alone. `signoff/tiles.toml` lists both devices from 1x1 to 4x4 groups (32 tiles). Their ratio error on the extracted netlists, nominal at the five corners and under mismatch, is described in the document Cascoded mirror tiles: ratio error.
 
 ## Guard rings
 
@@ -173,7 +173,7 @@ The kit applies M1.e only over a run above 1 um, and marks TM2.bR as recommended
 
 | Configuration | Cells | Bench |
 |---|---|---|
-| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), and nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles |
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), and nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles, and `mirror_dc` and `mirror_mc`, for the ratio error of the mirror tiles |
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
 | `signoff/allpass.toml` | the all-pass section, with the locked specification, and the layouts of the tuning resistor and the pole core (drc, lvs, pex and lef) | none yet |
 
