@@ -31,12 +31,15 @@ MIM_TILES := $(foreach rows,1 2 3 4,$(foreach columns,1 2 3 4,mim_$(rows)x$(colu
 # cascoded mirror tiles of ratio 1:2 from 1x1 to 4x4 groups
 MIRROR_TILES := $(foreach device,nmirror pmirror,$(foreach rows,1 2 3 4,$(foreach columns,1 2 3 4,$(device)_$(rows)x$(columns))))
 
+# mirrors of 30/3 um units under cascodes of 12/0.6 um, the conveyor's sizes
+MIRROR_SIZED := nmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2 pmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2
+
 # build the cells that the bench writer lists, the capacitor and mirror tiles, and the tuning resistor and pole core from the sizes file
 build: $(AMMLAY)
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set tiles --list) --out build/
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set sizes --list) --out build/sizes/
 	$(AMMLAY) build $(MIM_TILES) --out build/
-	$(AMMLAY) build $(MIRROR_TILES) --out build/
+	$(AMMLAY) build $(MIRROR_TILES) $(MIRROR_SIZED) --out build/
 	$(AMMLAY) build tuning_resistor --sizes sizing/sizes.toml --out build/
 	$(AMMLAY) build pole_core --sizes sizing/sizes.toml --out build/
 

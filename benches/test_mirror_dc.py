@@ -74,7 +74,7 @@ def test_holds_the_output_at_the_reference_drain():
 def test_configuration_runs_both_decks_on_the_mirror_cells():
     print("comparing signoff/tiles.toml with the writer")
     config = tomllib.loads((ROOT / "signoff" / "tiles.toml").read_text())
-    cells = [cell["name"] for cell in config["cell"] if "mirror" in cell["name"]]
+    cells = [cell["name"] for cell in config["cell"] if gen_mirror_dc.NAME.match(cell["name"])]
     assert cells == gen_mirror_dc.TILES
     decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
     assert decks["mirror_dc"] == "benches/mirror_dc.sp" and decks["mirror_mc"] == "benches/mirror_mc.sp"

@@ -160,21 +160,33 @@ pub fn parse_mim_name(name: &str) -> Result<MimName, String> {
     Ok(parsed)
 }
 
-/// A parsed mirror tile name: device, rows and columns of groups, and the ratio list.
+/// Sizes that a name gives to one unit, each field or none.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct UnitFields {
+    pub w: Option<Nm>,
+    pub l: Option<Nm>,
+    pub fingers: Option<u32>,
+}
+
+/// A parsed mirror tile name: device, rows and columns of groups, the ratio list and the sizes that it gives.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct MirrorName {
     pub device: Device,
     pub rows: usize,
     pub columns: usize,
     pub ratios: Vec<u32>,
+    pub unit: UnitFields,
+    pub cascode: UnitFields,
 }
 
 /// The ratio list of a mirror tile whose name gives none.
 pub const MIRROR_RATIOS: [u32; 2] = [1, 2];
 
-/// Reads a mirror tile name such as nmirror_2x3 (ratio 1:2) or pmirror_1x1_r1-1-1 ('-' stands for ':').
+/// Reads a mirror tile name such as nmirror_2x3 (ratio 1:2), pmirror_1x1_r1-1-1 ('-' stands for ':') or
+/// nmirror_1x1_w4_l2_nf2_cw2_cl0p5_cnf2 (the mirror unit's sizes, then the cascode unit's, 'p' the decimal point).
 pub fn parse_mirror_name(name: &str) -> Result<MirrorName, String> {
-    let form = "nmirror_ROWSxCOLUMNS[_rRATIOS] or pmirror_..., such as nmirror_2x3 or pmirror_1x1_r1-1-1";
+    let form = "nmirror_ROWSxCOLUMNS[_wW][_lL][_nfN][_cwW][_clL][_cnfN][_rRATIOS] or pmirror_..., \
+                such as nmirror_2x3, pmirror_1x1_r1-1-1 or nmirror_1x1_w4_l2_cw2_cl0p5";
     let mut fields = name.split('_');
     let device = match fields.next() {
         Some("nmirror") => Device::HvNmos,
@@ -183,15 +195,51 @@ pub fn parse_mirror_name(name: &str) -> Result<MirrorName, String> {
     };
     let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
     let (rows, columns) = array_size(name, size)?;
-    let mut parsed = MirrorName { device, rows, columns, ratios: MIRROR_RATIOS.to_vec() };
-    if let Some(field) = fields.next() {
-        let text = field
-            .strip_prefix('r')
-            .ok_or_else(|| format!("cell '{name}': field '{field}' is not rRATIOS; the form is {form}"))?;
-        parsed.ratios = mirror::parse_ratios(&text.replace('-', ":")).map_err(|e| format!("cell '{name}': {e}"))?;
-    }
-    if let Some(field) = fields.next() {
-        return Err(format!("cell '{name}': field '{field}' follows the ratio list, which comes last; the form is {form}"));
+    let mut parsed = MirrorName {
+        device,
+        rows,
+        columns,
+        ratios: MIRROR_RATIOS.to_vec(),
+        unit: UnitFields::default(),
+        cascode: UnitFields::default(),
+    };
+
+    // read the sizes of each unit in their fixed order, then the ratio list
+    let length = |text: &str| parse_um(&text.replace('p', ".")).map_err(|e| format!("cell '{name}': {e}"));
+    let mut order = 0;
+    let mut ratios = false;
+    for field in fields {
+        if ratios {
+            return Err(format!("cell '{name}': field '{field}' follows the ratio list, which comes last; the form is {form}"));
+        }
+        let (cascode, text) = match field.strip_prefix('c') {
+            Some(rest) => (true, rest),
+            None => (false, field),
+        };
+        let (place, kind, value) = if let Some(value) = text.strip_prefix("nf") {
+            (2, "nf", value)
+        } else if let Some(value) = text.strip_prefix('w') {
+            (0, "w", value)
+        } else if let Some(value) = text.strip_prefix('l') {
+            (1, "l", value)
+        } else if let (false, Some(value)) = (cascode, field.strip_prefix('r')) {
+            parsed.ratios = mirror::parse_ratios(&value.replace('-', ":")).map_err(|e| format!("cell '{name}': {e}"))?;
+            ratios = true;
+            continue;
+        } else {
+            return Err(format!("cell '{name}': field '{field}' is not wW, lL, nfN, cwW, clL, cnfN or rRATIOS; the form is {form}"));
+        };
+        let rank = place + if cascode { 3 } else { 0 } + 1;
+        if rank <= order {
+            return Err(format!("cell '{name}': field '{field}' is repeated or out of order; the form is {form}"));
+        }
+        order = rank;
+        let sizes = if cascode { &mut parsed.cascode } else { &mut parsed.unit };
+        match kind {
+            "w" => sizes.w = Some(length(value)?),
+            "l" => sizes.l = Some(length(value)?),
+            _ => sizes.fingers = Some(whole_number(name, value)?),
+        }
     }
     Ok(parsed)
 }
@@ -280,23 +328,36 @@ fn build_capacitor(name: &str) -> Result<Built, String> {
     Ok(Built { cell, spice, expected })
 }
 
-/// Builds a cascoded mirror tile of the build's unit size and holds it to the request-side netlist.
+/// Builds a cascoded mirror tile and holds it to the request-side netlist. The mirror unit takes the sizes of the
+/// name and otherwise the build's, and the cascode unit those of its own fields and otherwise the mirror unit's.
 fn build_mirror(name: &str, options: &Options) -> Result<Built, String> {
     let parsed = parse_mirror_name(name)?;
-    let unit = UnitMos::new(parsed.device, options.w, options.l, options.fingers).map_err(|e| format!("cell '{name}': {e}"))?;
+    let (w, l, fingers) = (
+        parsed.unit.w.unwrap_or(options.w),
+        parsed.unit.l.unwrap_or(options.l),
+        parsed.unit.fingers.unwrap_or(options.fingers),
+    );
+    let (cascode_w, cascode_l, cascode_fingers) =
+        (parsed.cascode.w.unwrap_or(w), parsed.cascode.l.unwrap_or(l), parsed.cascode.fingers.unwrap_or(fingers));
+    let unit = UnitMos::new(parsed.device, w, l, fingers).map_err(|e| format!("cell '{name}': mirror unit: {e}"))?;
+    let cascode = UnitMos::new(parsed.device, cascode_w, cascode_l, cascode_fingers)
+        .map_err(|e| format!("cell '{name}': cascode unit: {e}"))?;
     if parsed.rows == 0 || parsed.columns == 0 {
         return Err(format!("cell '{name}': a mirror needs at least one row and one column of groups"));
     }
-    let mirror = Mirror { unit, cascode: unit, ratios: parsed.ratios.clone(), rows: parsed.rows, columns: parsed.columns };
+    let mirror = Mirror { unit, cascode, ratios: parsed.ratios.clone(), rows: parsed.rows, columns: parsed.columns };
     let cell = mirror.build(name).map_err(|e| format!("cell '{name}': {e}"))?;
     check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
     let spice = netlist::write(&cell);
     let request = MirrorRequest {
         name: name.to_string(),
         device: parsed.device,
-        w: options.w,
-        l: options.l,
-        fingers: options.fingers,
+        w,
+        l,
+        fingers,
+        cascode_w,
+        cascode_l,
+        cascode_fingers,
         ratios: parsed.ratios,
         rows: parsed.rows,
         columns: parsed.columns,

@@ -150,7 +150,8 @@ pub fn pole_core_netlist(name: &str, resistor: (i64, i64, u32), capacitor: &Capa
     wrap(name, "IN ZN XP XN VC VSS", &lines)
 }
 
-/// What was asked of a cascoded mirror: device, unit size, ratio list and the count of groups, never the placement.
+/// What was asked of a cascoded mirror: device, the mirror and cascode unit sizes, ratio list and the count of
+/// groups, never the placement.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct MirrorRequest {
     pub name: String,
@@ -158,6 +159,9 @@ pub struct MirrorRequest {
     pub w: i64,
     pub l: i64,
     pub fingers: u32,
+    pub cascode_w: i64,
+    pub cascode_l: i64,
+    pub cascode_fingers: u32,
     pub ratios: Vec<u32>,
     pub rows: usize,
     pub columns: usize,
@@ -165,21 +169,20 @@ pub struct MirrorRequest {
 
 /// Writes the mirror that the request implies: in every group, each unit of each output as a mirror device from its
 /// own stack net to the rail with its gate on IREF, under a cascode from OUTk (IREF for the reference) with its gate
-/// on VCASC, and a shorted dummy at both ends of every mirror row and every cascode row.
+/// on VCASC, and a shorted dummy at both ends of every mirror row and every cascode row, each of its row's size.
 pub fn mirror_netlist(request: &MirrorRequest) -> String {
     let rail = bulk_net(request.device);
-    let size = format!(
-        "{} w={} l={} ng={}",
-        kit_model(request.device),
-        spice_length(request.w),
-        spice_length(request.l),
-        request.fingers
-    );
+    let sized = |w: i64, l: i64, fingers: u32| {
+        format!("{} w={} l={} ng={}", kit_model(request.device), spice_length(w), spice_length(l), fingers)
+    };
+    let size = sized(request.w, request.l, request.fingers);
+    let cascode_size = sized(request.cascode_w, request.cascode_l, request.cascode_fingers);
     let output = |k: usize| if k == 0 { "IREF".to_string() } else { format!("OUT{k}") };
     let mut lines = Vec::new();
 
     // two rows of units for each row of groups, each with its two dummies
     for row in 0..2 * request.rows {
+        let size = if row % 2 == 1 { &cascode_size } else { &size };
         lines.push(format!("XDL{row} {rail} {rail} {rail} {rail} {size}"));
         lines.push(format!("XDR{row} {rail} {rail} {rail} {rail} {size}"));
     }
@@ -190,7 +193,7 @@ pub fn mirror_netlist(request: &MirrorRequest) -> String {
             for unit in 0..count {
                 let middle = if k == 0 { format!("NR_{group}_{unit}") } else { format!("N{k}_{group}_{unit}") };
                 lines.push(format!("XM{k}_{group}_{unit} {middle} IREF {rail} {rail} {size}"));
-                lines.push(format!("XK{k}_{group}_{unit} {} VCASC {middle} {rail} {size}", output(k)));
+                lines.push(format!("XK{k}_{group}_{unit} {} VCASC {middle} {rail} {cascode_size}", output(k)));
             }
         }
     }
@@ -414,6 +417,46 @@ XC0_1 ZN IN cap_cmim w=10u l=20.36u
             println!("garbled: {to:?}");
             assert!(read(&garbled).is_err(), "{to}");
         }
+    }
+
+    #[test]
+    fn writes_the_cascode_at_its_own_size() {
+        let request = MirrorRequest {
+            name: "probe".into(),
+            device: Device::HvNmos,
+            w: 4_000,
+            l: 2_000,
+            fingers: 2,
+            cascode_w: 2_000,
+            cascode_l: 500,
+            cascode_fingers: 4,
+            ratios: vec![1, 2],
+            rows: 1,
+            columns: 1,
+        };
+        let written = mirror_netlist(&request);
+        println!("{written}");
+        let expected = "* probe
+.subckt probe IREF OUT1 VCASC VSS
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+XDL1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=4
+XDR1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=4
+XM0_0_0 NR_0_0 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+XK0_0_0 IREF VCASC NR_0_0 VSS sg13_hv_nmos w=2u l=0.5u ng=4
+XM1_0_0 N1_0_0 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+XK1_0_0 OUT1 VCASC N1_0_0 VSS sg13_hv_nmos w=2u l=0.5u ng=4
+XM1_0_1 N1_0_1 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+XK1_0_1 OUT1 VCASC N1_0_1 VSS sg13_hv_nmos w=2u l=0.5u ng=4
+.ends probe
+";
+        assert_eq!(written.lines().skip(1).collect::<Vec<_>>(), expected.lines().skip(1).collect::<Vec<_>>());
+
+        // find the three cascodes and the two dummies at the mirror's size
+        let equal = MirrorRequest { cascode_w: 4_000, cascode_l: 2_000, cascode_fingers: 2, ..request };
+        let error = compare(&mirror_netlist(&equal), expected).unwrap_err();
+        assert_eq!(error.len(), 8, "{error:?}");
+        assert!(error.iter().all(|line| line.contains("VCASC") || line.contains("VSS VSS VSS VSS")), "{error:?}");
     }
 
     #[test]

@@ -29,6 +29,7 @@ pub enum ArrayError {
     Ring(RingError),
     Naming(String),
     Pattern(PatternError),
+    RowUnits(String),
 }
 
 impl fmt::Display for ArrayError {
@@ -57,6 +58,7 @@ impl fmt::Display for ArrayError {
             ArrayError::Ring(error) => write!(f, "{error}"),
             ArrayError::Naming(problem) => write!(f, "{problem}"),
             ArrayError::Pattern(error) => write!(f, "{error}"),
+            ArrayError::RowUnits(problem) => write!(f, "{problem}"),
         }
     }
 }
@@ -462,11 +464,30 @@ impl MosArray {
 
     /// Lays out the array as `plan` asks, and checks the latch-up distance.
     pub fn build_with(&self, name: &str, plan: &Plan) -> Result<Cell, ArrayError> {
+        self.build_rows(name, plan, &vec![self.unit; self.rows])
+    }
+
+    /// Lays out the array as `build_with` does, row r in `units[r]`, a unit of the array's device. The columns take
+    /// the pitch of the longest unit, and each unit lies at the left edge of its column.
+    pub fn build_rows(&self, name: &str, plan: &Plan, units: &[UnitMos]) -> Result<Cell, ArrayError> {
+        if units.len() != self.rows {
+            return Err(ArrayError::RowUnits(format!("{} row units are given for {} rows", units.len(), self.rows)));
+        }
+        for unit in units {
+            unit.validate().map_err(ArrayError::Unit)?;
+            if unit.device != self.unit.device {
+                return Err(ArrayError::RowUnits(format!(
+                    "a row unit is {} in an array of {}",
+                    unit.device.model(),
+                    self.unit.device.model()
+                )));
+            }
+        }
         let (pattern, letters, ports) = self.nets(&plan.naming)?;
         let mut cell = Cell::new(name);
         let unit = self.unit;
-        let wf = unit.finger_width();
-        let length = unit.diffusion_length();
+        let wf = units.iter().map(UnitMos::finger_width).max().expect("an array has rows");
+        let length = units.iter().map(UnitMos::diffusion_length).max().expect("an array has rows");
         let bulk = self.bulk_net();
         let in_nwell = unit.device == Device::HvPmos;
         let rule = self.latchup_rule();
@@ -488,18 +509,18 @@ impl MosArray {
         let mut strips = vec![0];
         let mut row_y = Vec::with_capacity(self.rows);
         let mut y = TIE_HEIGHT + TIE_GAP - GATE_BAR.0;
-        for _ in 0..self.rows {
+        for r in 0..self.rows {
             let strip_top = strips[strips.len() - 1] + TIE_HEIGHT;
-            if y + wf - strip_top > rule.value {
-                let below_top = row_y[row_y.len() - 1] + unit.frame().y1;
+            if y + units[r].finger_width() - strip_top > rule.value {
+                let below_top = row_y[row_y.len() - 1] + units[r - 1].frame().y1;
                 let strip = below_top + TIE_GAP;
                 strips.push(strip);
                 y = strip + TIE_HEIGHT + TIE_GAP - GATE_BAR.0;
             }
             row_y.push(y);
-            y += unit.frame().height() + ROW_GAP;
+            y += units[r].frame().height() + ROW_GAP;
         }
-        let top = row_y[self.rows - 1] + unit.frame().y1;
+        let top = row_y[self.rows - 1] + units[self.rows - 1].frame().y1;
 
         let mut strip_metal = Vec::with_capacity(strips.len());
         for &strip_y in &strips {
@@ -522,6 +543,8 @@ impl MosArray {
         };
         let mut record_and_strap = |cell: &mut Cell, one: &Placed| {
             let (x0, y0) = (one.origin.x, one.origin.y);
+            let unit = units[one.row];
+            let length = unit.diffusion_length();
             cell.instances.push(Instance {
                 name: one.name.clone(),
                 role: if one.dummy { Role::Dummy } else { Role::Unit },
@@ -549,13 +572,13 @@ impl MosArray {
             }
         };
         for r in 0..self.rows {
-            place_row(&mut cell, &unit, &pattern, r, &letters, &dummy_nets, &origin, &name, &mut record_and_strap);
+            place_row(&mut cell, &units[r], &pattern, r, &letters, &dummy_nets, &origin, &name, &mut record_and_strap);
             let y0 = row_y[r];
 
             if in_nwell {
                 let x0 = first_x - PSD_C.value;
                 let x1 = last_x1 + PSD_C.value;
-                cell.rect(PSD, Rect::new(x0, y0 - PSD_I1.value, x1, y0 + wf + PSD_I1.value));
+                cell.rect(PSD, Rect::new(x0, y0 - PSD_I1.value, x1, y0 + units[r].finger_width() + PSD_I1.value));
             }
         }
 

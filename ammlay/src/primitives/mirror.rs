@@ -128,20 +128,48 @@ impl Mirror {
         if self.ratios.len() < 2 || self.ratios.iter().any(|&r| r == 0 || r > MAX_RATIO) {
             return Err(format!("the ratio list {:?} needs two or more entries from 1 to {MAX_RATIO}", self.ratios));
         }
-        if self.cascode != self.unit {
-            return Err("the tiler draws one unit size in an array, so the cascode unit must equal the mirror unit".into());
+        if self.cascode.device != self.unit.device {
+            return Err(format!(
+                "the cascode unit is {} and the mirror unit {}; a stack holds one device type",
+                self.cascode.device.model(),
+                self.unit.device.model()
+            ));
         }
-        if self.unit.fingers != 2 {
-            return Err(format!("a mirror unit has two fingers, not {}, so that its routes fit over it", self.unit.fingers));
+        for (what, unit) in [("mirror", self.unit), ("cascode", self.cascode)] {
+            if unit.fingers % 2 != 0 {
+                return Err(format!(
+                    "a {what} unit has an even finger count, not {}, so that its source lies at both ends",
+                    unit.fingers
+                ));
+            }
         }
+
+        // keep room for three tracks over the narrower unit
         let (reach, inner, _) = self.track_offsets();
         let needed = via_landing() + 2 * M2_B.value + M2_A.value;
         if inner - reach < needed {
+            let (what, unit) = if inner == inner_track(&self.unit) { ("mirror", self.unit) } else { ("cascode", self.cascode) };
             return Err(format!(
-                "a mirror unit of L = {} um leaves {} um between its route tracks, below the {} um that they need",
-                crate::geometry::um(self.unit.l),
+                "a {what} unit of L = {} um in {} fingers leaves {} um between its route tracks, below the {} um that they need",
+                crate::geometry::um(unit.l),
+                unit.fingers,
                 crate::geometry::um(inner - reach),
                 crate::geometry::um(needed)
+            ));
+        }
+
+        // keep the stack via clear of the mirror's sources
+        let mut sources = (0..=self.unit.fingers).step_by(2).map(|j| self.unit.column_x(j));
+        if let Some(column) = sources.find(|&x| (x - inner).abs() < track_clearance()) {
+            return Err(format!(
+                "the stack track at {} um over a mirror unit of L = {} um in {} fingers comes within {} um of the source \
+                 at {} um, below the {} um that its via needs",
+                crate::geometry::um(inner),
+                crate::geometry::um(self.unit.l),
+                self.unit.fingers,
+                crate::geometry::um((column - inner).abs()),
+                crate::geometry::um(column),
+                crate::geometry::um(track_clearance())
             ));
         }
         Ok(())
@@ -149,9 +177,8 @@ impl Mirror {
 
     /// Offsets from a unit's origin of the output track, the stack track and the cascode gate track.
     fn track_offsets(&self) -> (Nm, Nm, Nm) {
-        let clear = CNT_A.value / 2 + M1_B.value + via_landing() / 2;
-        let reach = self.unit.column_x(0) + clear;
-        let inner = self.unit.column_x(self.unit.fingers) - clear;
+        let reach = self.unit.column_x(0) + track_clearance();
+        let inner = inner_track(&self.unit).min(inner_track(&self.cascode));
         (reach, inner, floor_grid((reach + inner) / 2))
     }
 
@@ -163,6 +190,7 @@ impl Mirror {
         let bulk = rail(device);
         let ports = ports(device, self.ratios.len());
         let array = MosArray::new(self.unit, 2 * self.rows, self.columns * order.len()).map_err(|e| e.to_string())?;
+        let row_units: Vec<UnitMos> = (0..2 * self.rows).map(|row| self.row_unit(row)).collect();
 
         // name every unit and its stack
         let mut letters = BTreeMap::new();
@@ -198,7 +226,7 @@ impl Mirror {
         }
         let pattern = Pattern::from_slots(grid, true).map_err(|e| e.to_string())?;
         let naming = Naming::Pattern { pattern, letters, ports: nets };
-        let mut cell = array.build_with(name, &Plan { ring: false, naming }).map_err(|e| e.to_string())?;
+        let mut cell = array.build_rows(name, &Plan { ring: false, naming }, &row_units).map_err(|e| e.to_string())?;
 
         self.route(&mut cell, &places, bulk).map_err(|e| format!("routing the mirror: {e}"))?;
 
@@ -209,13 +237,23 @@ impl Mirror {
         Ok(cell)
     }
 
+    /// The unit of array row `row`: mirror devices in even rows, cascodes in odd ones.
+    fn row_unit(&self, row: usize) -> UnitMos {
+        if row % 2 == 1 {
+            self.cascode
+        } else {
+            self.unit
+        }
+    }
+
     /// Joins the rail, the gates, the stacks and the outputs with the route module.
     fn route(&self, cell: &mut Cell, places: &BTreeMap<(usize, usize), Place>, bulk: &str) -> Result<(), RouteError> {
         let unit = self.unit;
-        let finger = unit.finger_width();
         let [drain_strap, source_strap, gate_strap] = unit.straps();
+        let cascode_drain_strap = self.cascode.straps()[0];
         let (reach, inner, gate_track) = self.track_offsets();
-        let source_column = unit.column_x(unit.fingers);
+        let source_column = self.cascode.column_x(self.cascode.fingers);
+        let finger = self.cascode.finger_width();
         let stack_y = floor_grid((finger / 2).min(finger + DRAIN_STRAP.0 - M1_B.value - via_landing() / 2));
         let instances = cell.instances.clone();
         let pins = cell.pins.clone();
@@ -228,12 +266,13 @@ impl Mirror {
             row_y.insert(instance.row, instance.origin.y);
             let x = instance.origin.x;
             let end = ends.entry(instance.row).or_insert((Nm::MAX, Nm::MIN, Nm::MAX, Nm::MIN));
+            let length = self.row_unit(instance.row).diffusion_length();
             if instance.role == Role::Unit {
                 end.0 = end.0.min(x);
-                end.1 = end.1.max(x + unit.diffusion_length());
+                end.1 = end.1.max(x + length);
             } else {
                 end.2 = end.2.min(x);
-                end.3 = end.3.max(x + unit.diffusion_length());
+                end.3 = end.3.max(x + length);
             }
         }
 
@@ -244,7 +283,7 @@ impl Mirror {
             router.claim(&Terminal::new(pin.net.clone(), METAL1, pin.rect))?;
         }
         for instance in instances.iter().filter(|i| i.role == Role::Dummy) {
-            for strap in unit.straps() {
+            for strap in self.row_unit(instance.row).straps() {
                 router.claim(&Terminal::new(bulk, METAL1, strap.translate(instance.origin.x, instance.origin.y)))?;
             }
         }
@@ -292,7 +331,7 @@ impl Mirror {
                 let (x0, y0) = (instance.origin.x, instance.origin.y);
                 x = x0 + reach;
                 let y = if instance.row % 2 == 1 {
-                    y0 + (drain_strap.y0 + drain_strap.y1) / 2
+                    y0 + (cascode_drain_strap.y0 + cascode_drain_strap.y1) / 2
                 } else if output == 0 {
                     y0 + (gate_strap.y0 + gate_strap.y1) / 2
                 } else {
@@ -351,6 +390,16 @@ fn via_landing() -> Nm {
     V1_A.value + 2 * V1_C.value.max(V1_C1.value)
 }
 
+/// Least distance from a source column's centre to a track whose via lands beside it.
+fn track_clearance() -> Nm {
+    CNT_A.value / 2 + M1_B.value + via_landing() / 2
+}
+
+/// Offset of the stack track over `unit`, clear of its last source column.
+fn inner_track(unit: &UnitMos) -> Nm {
+    unit.column_x(unit.fingers) - track_clearance()
+}
+
 
 #[cfg(test)]
 mod tests {
@@ -377,12 +426,43 @@ mod tests {
     }
 
     #[test]
-    fn refuses_a_cascode_unlike_its_mirror_unit() {
+    fn refuses_a_cascode_of_the_other_device_type() {
+        for (mirror_device, cascode_device) in [(Device::HvNmos, Device::HvPmos), (Device::HvPmos, Device::HvNmos)] {
+            let unit = UnitMos::new(mirror_device, 2_000, 500, 2).unwrap();
+            let cascode = UnitMos::new(cascode_device, 2_000, 500, 2).unwrap();
+            let mirror = Mirror { unit, cascode, ratios: vec![1, 2], rows: 1, columns: 1 };
+            let error = mirror.build("x").unwrap_err();
+            println!("{mirror_device:?} under {cascode_device:?}: {error}");
+            assert!(error.contains("a stack holds one device type"), "{error}");
+        }
         let unit = UnitMos::new(Device::HvNmos, 2_000, 500, 2).unwrap();
-        let cascode = UnitMos::new(Device::HvNmos, 2_000, 1_000, 2).unwrap();
-        let mirror = Mirror { unit, cascode, ratios: vec![1, 2], rows: 1, columns: 1 };
-        assert!(mirror.build("x").unwrap_err().contains("cascode unit"));
         let empty = Mirror { unit, cascode: unit, ratios: vec![1], rows: 1, columns: 1 };
         assert!(empty.build("x").unwrap_err().contains("ratio list"));
+    }
+
+    #[test]
+    fn lays_rows_of_two_units_in_columns_of_the_longer() {
+        let short = UnitMos::new(Device::HvNmos, 2_000, 500, 2).unwrap();
+        let long = UnitMos::new(Device::HvNmos, 4_000, 2_000, 2).unwrap();
+        let array = MosArray::new(short, 2, 3).unwrap();
+        let cell = array.build_rows("rows", &Plan::default(), &[short, long]).unwrap();
+
+        // start both rows' columns together at the long unit's pitch
+        for row in 0..2 {
+            let lengths: Vec<Nm> = cell.instances.iter().filter(|i| i.row == row).map(|i| i.diffusion.width()).collect();
+            let expected = if row == 0 { 2_060 } else { 5_060 };
+            assert_eq!(lengths, vec![expected; 5], "row {row}");
+        }
+        let starts = |row: usize| -> Vec<Nm> { cell.instances.iter().filter(|i| i.row == row).map(|i| i.origin.x).collect() };
+        assert_eq!(starts(0), starts(1));
+        let pitch: Vec<Nm> = starts(0).windows(2).map(|pair| pair[1] - pair[0]).collect();
+        assert_eq!(pitch, vec![5_060 + 400; 4]);
+
+        // refuse a row unit of the other device or a count unlike the rows
+        let pmos = UnitMos::new(Device::HvPmos, 2_000, 500, 2).unwrap();
+        let error = array.build_rows("rows", &Plan::default(), &[short, pmos]).unwrap_err().to_string();
+        assert!(error.contains("sg13_hv_pmos in an array of sg13_hv_nmos"), "{error}");
+        let error = array.build_rows("rows", &Plan::default(), &[short]).unwrap_err().to_string();
+        assert!(error.contains("1 row units are given for 2 rows"), "{error}");
     }
 }

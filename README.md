@@ -84,7 +84,7 @@ The build holds the netlister's output to a request-side netlist written from th
 
 ## Cascoded mirror arrays
 
-A mirror array holds rows by columns of groups. A group holds the units of the reference and of every copy that the ratio list asks for, so a 1:2 group has one reference unit and two copy units. Each unit is a stack of two devices of the same size: the mirror device, with its source on the rail, and its cascode directly above it. The mirror devices of one row of groups lie in one array row and their cascodes in the row above, in the same order, so every stack stands in one column. Along a row the reference's units lie in the middle of each group and each copy's units are dealt to both sides in turn, so a 1:2 row of two groups reads `D C R C C R C D` in the tiler's pattern. Every row ends in a dummy at both sides.
+A mirror array holds rows by columns of groups. A group holds the units of the reference and of every copy that the ratio list asks for, so a 1:2 group has one reference unit and two copy units. Each unit is a stack of two devices of one type: the mirror device, with its source on the rail, and its cascode directly above it. The cascode unit may have a W, L and finger count of its own, so that a mirror of long devices can sit under short cascodes. The mirror devices of one row of groups lie in one array row and their cascodes in the row above, in the same order, so every stack stands in one column. Along a row the reference's units lie in the middle of each group and each copy's units are dealt to both sides in turn, so a 1:2 row of two groups reads `D C R C C R C D` in the tiler's pattern. Every row ends in a dummy at both sides.
 
 The reference is diode-connected as a simple cascoded mirror: its cascode's drain is IREF, and IREF is also the gate of every mirror device. The cascode gates are VCASC, which the user biases. The schematic is therefore a plain cascoded mirror whose output compliance is one overdrive lower than that of a low-voltage cascode.
 
@@ -103,9 +103,26 @@ Each stack has its own node between the mirror device and its cascode, named `NR
 - A Metal2 track over each column lands on every cascode drain of the column, and on every mirror gate where the column is the reference's, and rises to a Metal3 line of its output above the array, which joins the columns of that output.
 - Where there is more than one row of groups, a Metal2 track over the first column joins the cascode gates of every row.
 
-The route tracks fit over a unit of two fingers only, so the mirror refuses any other finger count and a gate too short to leave room for its three tracks (the default 2/0.5 um unit has exactly enough). The tiler draws one unit size in an array, so the cascode unit must equal the mirror unit. A ratio list is two or more whole numbers from 1 to 16 apart by colons, such as `1:2` or `1:1:1`.
+The mirror rows are drawn in the mirror unit and the cascode rows, with their dummies, in the cascode unit. The two rows of a stack share their columns in this way:
 
-The tiles are named `nmirror_RxC` and `pmirror_RxC`, with the ratio 1:2 and the build's unit size, and a name may end in a ratio field such as `_r1-1-1`, where a dash stands for the colon. The build holds the netlister's output to a request-side netlist written from the ratio list, the unit size and the count of groups alone. `signoff/tiles.toml` lists both devices from 1x1 to 4x4 groups (32 tiles). Their ratio error on the extracted netlists, nominal at the five corners and under mismatch, is described in the document Cascoded mirror tiles: ratio error.
+- Every column has the pitch of the longer of the two units plus the 0.4 um column gap, and each unit lies at the left edge of its column.
+- The output track runs at the same offset from the column's left edge in both rows, beside the first source column, so it lands on the drains of cascodes of any size.
+- The stack track runs at the smaller of the two units' offsets from their last source column. It lands on the mirror drain, and the Metal2 jog runs from it to the right to the cascode's last source column.
+- The cascode gate track lies halfway between the output and stack tracks, so it passes left of every jog.
+- Each row is as high as its own unit's finger, and the tie strips are placed by each row's own finger width.
+
+When the two units are equal, the array is the one that the equal-unit mirror always drew, shape for shape.
+
+Either unit may have any even number of fingers, so that its source lies at both ends. The source strap joins the inner source columns, and the jog lands on the last one. A ratio list is two or more whole numbers from 1 to 16 apart by colons, such as `1:2` or `1:1:1`.
+
+| Input | Refused when |
+|---|---|
+| cascode unit | of the other device type than the mirror unit |
+| finger count of either unit | odd |
+| L of either unit | too short to leave the 0.91 um that the output and stack tracks need between them, which a unit of two fingers has from L = 0.48 um (the default 2/0.5 um unit has 0.95 um) |
+| mirror unit of four or more fingers | one of its inner source columns lies within 0.405 um of the stack track, which a short mirror unit under a cascode of fewer fingers can bring about |
+
+The tiles are named `nmirror_RxC` and `pmirror_RxC`, with the ratio 1:2 and the build's unit size, and a name may end in a ratio field such as `_r1-1-1`, where a dash stands for the colon. Before the ratio field a name may give the mirror unit's sizes as `_wW_lL_nfN` and then the cascode unit's as `_cwW_clL_cnfN`, each field optional but in this order, with `p` for the decimal point. For example, `nmirror_1x1_w4_l2_nf2_cw2_cl0p5_cnf2` is a mirror of 4/2 um under cascodes of 2/0.5 um, both in two fingers. A mirror size that the name leaves out takes the build's option, and a cascode size that it leaves out takes the mirror unit's, so a name without cascode fields gives equal units. The build holds the netlister's output to a request-side netlist written from the ratio list, the two unit sizes and the count of groups alone, with the cascodes and the dummies of the cascode rows at the cascode's size. `signoff/tiles.toml` lists both devices from 1x1 to 4x4 groups at the default unit (32 tiles). It also holds `nmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2` and `pmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2`, one group of 30/3 um mirror units under 12/0.6 um cascodes, which are the conveyor's mirror and cascode sizes. The tiles' ratio error on the extracted netlists, nominal at the five corners and under mismatch, is described in the document Cascoded mirror tiles: ratio error.
 
 ## Guard rings
 
@@ -173,7 +190,7 @@ The kit applies M1.e only over a run above 1 um, and marks TM2.bR as recommended
 
 | Configuration | Cells | Bench |
 |---|---|---|
-| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), and nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles, and `mirror_dc` and `mirror_mc`, for the ratio error of the mirror tiles |
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), and two mirrors of 30/3 um units under 12/0.6 um cascodes, with LEF abstracts | `tiles_dc`, for the MOS tiles, and `mirror_dc` and `mirror_mc`, for the ratio error of the mirror tiles |
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
 | `signoff/allpass.toml` | the all-pass section, with the locked specification, and the layouts of the tuning resistor and the pole core (drc, lvs, pex and lef) | none yet |
 
