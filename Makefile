@@ -9,7 +9,7 @@ PYTHON := .venv/bin/python
 CONFIGS := tiles sizes allpass conveyor wbuffer
 SOURCES := $(shell find ammlay -name '*.rs') ammlay/Cargo.toml Cargo.toml Cargo.lock
 
-.PHONY: all setup configs build lef test ring-check extracted-c signoff bench-gen sizing sizing-check clean
+.PHONY: all setup configs build lef test ring-check centroid extracted-c signoff bench-gen sizing sizing-check clean
 
 all: signoff
 
@@ -34,12 +34,16 @@ MIRROR_TILES := $(foreach device,nmirror pmirror,$(foreach rows,1 2 3 4,$(foreac
 # mirrors of 30/3 um units under cascodes of 12/0.6 um, the conveyor's sizes
 MIRROR_SIZED := nmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2 pmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2
 
-# build the cells that the bench writer lists, the capacitor and mirror tiles, and the tuning resistor and pole core from the sizes file
+# three-input DD pair tiles from 1x1 to 4x4 groups
+DDPAIR_TILES := $(foreach rows,1 2 3 4,$(foreach columns,1 2 3 4,ddpair_$(rows)x$(columns)))
+
+# build the cells that the bench writer lists, the capacitor, mirror and DD pair tiles, and the tuning resistor and pole core from the sizes file
 build: $(AMMLAY)
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set tiles --list) --out build/
 	$(AMMLAY) build $$($(PYTHON) benches/gen_tiles_dc.py --set sizes --list) --out build/sizes/
 	$(AMMLAY) build $(MIM_TILES) --out build/
 	$(AMMLAY) build $(MIRROR_TILES) $(MIRROR_SIZED) --out build/
+	$(AMMLAY) build $(DDPAIR_TILES) --out build/
 	$(AMMLAY) build tuning_resistor --sizes sizing/sizes.toml --out build/
 	$(AMMLAY) build pole_core --sizes sizing/sizes.toml --out build/
 
@@ -50,6 +54,14 @@ lef: build
 test: .venv/setup.done
 	cargo test --release --locked
 	$(PYTHON) -m pytest -q ammlay/benches benches sizing scripts
+
+# measure the common centroid of the three pairs of every DD pair tile
+centroid: .venv/setup.done
+	@cells=$$(ls build/gds/ddpair_*.gds 2>/dev/null); \
+	if [ -z "$$cells" ]; then echo "centroid: no DD pair GDS under build/gds; run make build first"; exit 1; fi; \
+	status=0; \
+	for gds in $$cells; do $(PYTHON) scripts/centroid.py $$gds --pair G1P:G1N --pair G2P:G2N --pair G3P:G3N || status=1; done; \
+	exit $$status
 
 # extract the pole core and hold its C between IN and ZN to the sizes file and the hand calculation at tt
 extracted-c: .venv/setup.done
@@ -65,6 +77,7 @@ ring-check: .venv/setup.done
 	  case $$(basename $$gds .gds) in \
 	    tuning_resistor|pole_core|nmos_*_ring) substrate="$$substrate $$gds" ;; \
 	    pmos_*_ring) nwell="$$nwell $$gds" ;; \
+	    ddpair_*) none="$$none $$gds" ;; \
 	    *) none="$$none $$gds" ;; \
 	  esac; \
 	done; \

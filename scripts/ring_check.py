@@ -321,7 +321,7 @@ def judge_dummy(nets, bulk, device):
 
 
 def check_rows(cell):
-    """Holds each row's end devices to dummies and every other device to a non-dummy."""
+    """Holds each row's end devices to dummies and every other device to a non-dummy, passing a row of dummies alone."""
     nets = Nets(cell)
     bulk = {True: nets.bulk(True), False: nets.bulk(False)}
 
@@ -341,9 +341,17 @@ def check_rows(cell):
     for row in rows:
         row.sort(key=lambda p: (p.bbox().center().x, p.bbox().bottom))
         band = cell.um(min(p.bbox().bottom for p in row))
-        for k, device in enumerate(row):
+        reasons = []
+        for device in row:
             in_nwell = not db.Region(device).inside(cell.nwell).is_empty()
-            reason = judge_dummy(nets, bulk[in_nwell], device)
+            reasons.append(judge_dummy(nets, bulk[in_nwell], device))
+
+        # accept a row of dummies alone as a dummy row
+        if all(reason is None for reason in reasons):
+            dummies += len(row)
+            continue
+
+        for k, (device, reason) in enumerate(zip(row, reasons)):
             ends = [side for side, index in (("left", 0), ("right", len(row) - 1)) if k == index]
             place = device_centre(cell, device)
             if ends and reason:

@@ -330,6 +330,20 @@ def test_dummy_inside_a_row_fails(tmp_path):
     fails_with(result, "the device at (7.760, 2.000) um in the row at y = 1.500 um is a dummy but not at a row end")
 
 
+def test_row_of_dummies_alone_passes_as_a_dummy_row(tmp_path):
+    result = run("none", Tile(["DDDD", "DUUD", "DDDD"]).draw(tmp_path / "framed.gds"))
+    assert result.returncode == 0, result.stdout
+    assert "tile: pass; rings: none; 3 rows (4, 4, 4 devices); 10 dummies" in result.stdout
+
+
+def test_device_row_without_its_end_dummy_fails_between_dummy_rows(tmp_path):
+    result = run("none", Tile(["DDDD", "DUU.", "DDDD"]).draw(tmp_path / "right.gds"))
+    fails_with(result, "the right end device of the row at y = 5.500 um, at (7.760, 6.000) um, is not a dummy")
+    assert "y = 1.500" not in result.stdout and "y = 9.500" not in result.stdout
+    result = run("none", Tile(["DDDD", "UDDD"]).draw(tmp_path / "left.gds"))
+    fails_with(result, "the left end device of the row at y = 5.500 um, at (1.760, 6.000) um, is not a dummy")
+
+
 def test_dummies_tied_down_to_the_strip_pass(tmp_path):
     result = run("none", Tile(["IUUI"]).draw(tmp_path / "down.gds"))
     assert result.returncode == 0 and "2 dummies" in result.stdout, result.stdout
@@ -395,6 +409,14 @@ def test_crate_ring_tiles_pass(tmp_path):
     result = run("nwell", pmos)
     assert "pmos_2x3_ring: pass; rings: N-well ring; 2 rows (5, 5 devices); 4 dummies" in result.stdout
     fails_with(run("nwell", nmos), "is not an N-well ring")
+
+
+def test_crate_ddpair_tiles_pass(tmp_path):
+    small, large = crate_build(tmp_path, "ddpair_1x1", "ddpair_2x3")
+    result = run("none", small, large)
+    assert result.returncode == 0, result.stdout
+    assert "ddpair_1x1: pass; rings: none; 4 rows (8, 8, 8, 8 devices); 20 dummies" in result.stdout
+    assert "ddpair_2x3: pass; rings: none; 6 rows (20, 20, 20, 20, 20, 20 devices); 48 dummies" in result.stdout
 
 
 def test_capacitor_array_passes_without_ring_and_fails_where_a_ring_is_required(tmp_path):

@@ -4,10 +4,11 @@ use crate::geometry::{parse_um, Nm, Point};
 use crate::netlist;
 use crate::placement::Cell;
 use crate::pole_core;
+use crate::primitives::ddpair::DdPair;
 use crate::primitives::mim::{self, MimArray, MimUnit};
 use crate::primitives::mirror::{self, Mirror};
 use crate::primitives::unit_mos::UnitMos;
-use crate::reference::{self, ArrayRequest, CapacitorRequest, MirrorRequest};
+use crate::reference::{self, ArrayRequest, CapacitorRequest, DdPairRequest, MirrorRequest};
 use crate::sizes;
 use crate::spacing;
 use crate::tech::{self, Device};
@@ -244,6 +245,21 @@ pub fn parse_mirror_name(name: &str) -> Result<MirrorName, String> {
     Ok(parsed)
 }
 
+/// Reads a DD pair tile name such as ddpair_2x3: rows and columns of groups.
+pub fn parse_ddpair_name(name: &str) -> Result<(usize, usize), String> {
+    let form = "ddpair_ROWSxCOLUMNS, such as ddpair_2x3";
+    let mut fields = name.split('_');
+    if fields.next() != Some("ddpair") {
+        return Err(format!("cell name '{name}' is not {form}"));
+    }
+    let size = fields.next().ok_or_else(|| format!("cell name '{name}' is not {form}"))?;
+    let (rows, columns) = array_size(name, size)?;
+    if let Some(field) = fields.next() {
+        return Err(format!("cell '{name}': field '{field}' follows the size, which comes last; the form is {form}"));
+    }
+    Ok((rows, columns))
+}
+
 /// A cell with its views, before anything is written.
 pub struct Built {
     pub cell: Cell,
@@ -271,6 +287,9 @@ fn build_views(name: &str, options: &Options) -> Result<Built, String> {
     }
     if name.starts_with("nmirror_") || name.starts_with("pmirror_") {
         return build_mirror(name, options);
+    }
+    if name.starts_with("ddpair_") {
+        return build_ddpair(name, options);
     }
     let parsed = parse_name(name)?;
     let (device, rows, columns) = (parsed.device, parsed.rows, parsed.columns);
@@ -363,6 +382,20 @@ fn build_mirror(name: &str, options: &Options) -> Result<Built, String> {
         columns: parsed.columns,
     };
     let expected = reference::mirror_netlist(&request);
+    reference::compare(&spice, &expected)
+        .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
+    Ok(Built { cell, spice, expected })
+}
+
+/// Builds a DD pair tile of the build's unit size and holds it to the request-side netlist.
+fn build_ddpair(name: &str, options: &Options) -> Result<Built, String> {
+    let (rows, columns) = parse_ddpair_name(name)?;
+    let unit = UnitMos::new(Device::HvNmos, options.w, options.l, options.fingers).map_err(|e| format!("cell '{name}': {e}"))?;
+    let cell = DdPair { unit, rows, columns }.build(name).map_err(|e| format!("cell '{name}': {e}"))?;
+    check_coordinates(&cell).map_err(|e| format!("cell '{name}': {e}"))?;
+    let spice = netlist::write(&cell);
+    let request = DdPairRequest { name: name.to_string(), w: options.w, l: options.l, fingers: options.fingers, rows, columns };
+    let expected = reference::ddpair_netlist(&request);
     reference::compare(&spice, &expected)
         .map_err(|diff| format!("cell '{name}': placement differs from the request:\n  {}", diff.join("\n  ")))?;
     Ok(Built { cell, spice, expected })
@@ -503,6 +536,49 @@ mod tests {
             println!("{name}: {error}");
             assert!(error.contains(says), "{name}: {error}");
         }
+    }
+
+    #[test]
+    fn reads_ddpair_names_and_refuses_garbled_ones() {
+        assert_eq!(parse_ddpair_name("ddpair_1x1"), Ok((1, 1)));
+        assert_eq!(parse_ddpair_name("ddpair_4x3"), Ok((4, 3)));
+        for (garbled, says) in [
+            ("ddpair", "is not ddpair_"),
+            ("ddpair_", "not ROWSxCOLUMNS"),
+            ("ddpair_2y3", "not ROWSxCOLUMNS"),
+            ("ddpair_2x", "'' is not a whole number"),
+            ("ddpair_x2", "'' is not a whole number"),
+            ("ddpair_-1x3", "not a whole number"),
+            ("ddpair_2x3_ring", "field 'ring'"),
+            ("ddpair_2x3_w4", "field 'w4'"),
+            ("ddpair_4294967296x1", "too large"),
+            ("ddpairs_1x1", "is not ddpair_"),
+        ] {
+            let error = parse_ddpair_name(garbled).unwrap_err();
+            println!("{garbled}: {error}");
+            assert!(error.contains(says), "{garbled}: {error}");
+        }
+    }
+
+    #[test]
+    fn builds_ddpair_tiles_and_refuses_bad_ones() {
+        let options = Options::default();
+        let built = build("ddpair_2x3", &options).unwrap_or_else(|e| panic!("{e}"));
+        assert_eq!(built.cell.ports.len(), 12);
+        assert_eq!(built.cell.devices.len(), 12 * 6 + 2 * 20 + 4 * 2);
+        for (name, options, says) in [
+            ("ddpair_0x1", Options::default(), "at least one row"),
+            ("ddpair_1x0", Options::default(), "at least one row"),
+            ("ddpair_200x1", Options::default(), "rows.max"),
+            ("ddpair_1x1", Options { fingers: 1, w: 1000, ..Options::default() }, "route tracks need"),
+            ("ddpair_1x1", Options { l: 400, ..Options::default() }, "Gat.a3"),
+            ("ddpair_1x1", Options { kit: "nokit".into(), ..Options::default() }, "nokit"),
+        ] {
+            let error = build(name, &options).err().unwrap_or_else(|| panic!("{name} was built"));
+            println!("{name}: {error}");
+            assert!(error.contains(says), "{name}: {error}");
+        }
+        assert!(build("ddpair_1x1", &Options { l: 450, ..Options::default() }).is_ok());
     }
 
     #[test]

@@ -203,6 +203,56 @@ pub fn mirror_netlist(request: &MirrorRequest) -> String {
     wrap(&request.name, &ports.join(" "), &lines)
 }
 
+/// What was asked of a DD pair: unit size and the rows and columns of groups, never the placement.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct DdPairRequest {
+    pub name: String,
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+    pub rows: usize,
+    pub columns: usize,
+}
+
+/// Writes the DD pair that the request implies: in every group two halves of each of the six devices, each pair on
+/// its own tail, the positive drains on DP and the negative on DN, and the dummies of a frame one unit wide around
+/// the groups, two rows of six units for each row of groups.
+pub fn ddpair_netlist(request: &DdPairRequest) -> String {
+    let size = format!(
+        "{} w={} l={} ng={}",
+        kit_model(Device::HvNmos),
+        spice_length(request.w),
+        spice_length(request.l),
+        request.fingers
+    );
+    let mut lines = Vec::new();
+
+    // the frame: whole rows of dummies at the bottom and top, and the two ends of every row between
+    let places = 6 * request.columns + 2;
+    let rows = 2 * request.rows + 2;
+    for row in [0, rows - 1] {
+        for place in 0..places {
+            lines.push(format!("XDF{row}_{place} VSS VSS VSS VSS {size}"));
+        }
+    }
+    for row in 1..rows - 1 {
+        lines.push(format!("XDL{row} VSS VSS VSS VSS {size}"));
+        lines.push(format!("XDR{row} VSS VSS VSS VSS {size}"));
+    }
+
+    // both halves of every device of every group
+    for group in 0..request.rows * request.columns {
+        for pair in 1..=3 {
+            for side in ["P", "N"] {
+                for half in ["A", "B"] {
+                    lines.push(format!("X{pair}{side}_{group}_{half} D{side} G{pair}{side} S{pair} VSS {size}"));
+                }
+            }
+        }
+    }
+    wrap(&request.name, "G1P G1N G2P G2N G3P G3N DP DN S1 S2 S3 VSS", &lines)
+}
+
 /// One subcircuit as the comparison sees it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Reading {
@@ -400,6 +450,65 @@ XC0_1 ZN IN cap_cmim w=10u l=20.36u
 .ends pole_core
 ";
         assert_eq!(written.lines().skip(1).collect::<Vec<_>>(), expected.lines().skip(1).collect::<Vec<_>>());
+    }
+
+    const DDPAIR_1X1_DEVICES: [&str; 6] = [
+        "DP G1P S1 VSS",
+        "DN G1N S1 VSS",
+        "DP G2P S2 VSS",
+        "DN G2N S2 VSS",
+        "DP G3P S3 VSS",
+        "DN G3N S3 VSS",
+    ];
+
+    #[test]
+    fn writes_the_ddpair_from_its_request() {
+        let request = DdPairRequest { name: "probe".into(), w: 2000, l: 500, fingers: 2, rows: 1, columns: 1 };
+        let written = ddpair_netlist(&request);
+        println!("{written}");
+        let reading = read(&written).unwrap();
+        assert_eq!(reading.ports, ["G1P", "G1N", "G2P", "G2N", "G3P", "G3N", "DP", "DN", "S1", "S2", "S3", "VSS"]);
+
+        // two halves of each device and 8 + 2 + 2 + 8 dummies
+        let size = "sg13_hv_nmos w=2u l=0.5u ng=2";
+        let mut expected = BTreeMap::new();
+        for nets in DDPAIR_1X1_DEVICES {
+            expected.insert(format!("{nets} {size}"), 2);
+        }
+        expected.insert(format!("VSS VSS VSS VSS {size}"), 20);
+        assert_eq!(reading.devices, expected);
+
+        // grow with the groups: 12 halves each, and a frame of 2 (6C + 2) + 4R dummies
+        let large = read(&ddpair_netlist(&DdPairRequest { rows: 3, columns: 2, ..request.clone() })).unwrap();
+        assert_eq!(large.devices[&format!("DN G2N S2 VSS {size}")], 12);
+        assert_eq!(large.devices[&format!("VSS VSS VSS VSS {size}")], 2 * 14 + 4 * 3);
+    }
+
+    #[test]
+    fn holds_a_placed_ddpair_to_its_request_and_finds_a_wrong_gate() {
+        use crate::primitives::ddpair::DdPair;
+        let unit = UnitMos::new(Device::HvNmos, 2000, 500, 2).unwrap();
+        for (rows, columns) in [(1, 1), (2, 3), (4, 4)] {
+            let cell = DdPair { unit, rows, columns }.build("probe").unwrap();
+            let request = DdPairRequest { name: "probe".into(), w: 2000, l: 500, fingers: 2, rows, columns };
+            println!("probe {rows}x{columns}");
+            assert_eq!(compare(&netlist::write(&cell), &ddpair_netlist(&request)), Ok(()));
+        }
+
+        // give one half of 2P the gate of 2N
+        let mut cell = DdPair { unit, rows: 1, columns: 1 }.build("probe").unwrap();
+        let request = DdPairRequest { name: "probe".into(), w: 2000, l: 500, fingers: 2, rows: 1, columns: 1 };
+        let half = cell.devices.iter_mut().find(|d| d.net("g") == Some("G2P")).unwrap();
+        *half.net_mut("g").unwrap() = "G2N".into();
+        let error = compare(&netlist::write(&cell), &ddpair_netlist(&request)).unwrap_err();
+        println!("{error:?}");
+        assert_eq!(error.len(), 2, "{error:?}");
+        assert!(error.iter().any(|e| e.contains("only in the placement: DP G2N S2 VSS")), "{error:?}");
+
+        // a request of another count of groups differs
+        let other = DdPairRequest { columns: 2, ..request };
+        let cell = DdPair { unit, rows: 1, columns: 1 }.build("probe").unwrap();
+        assert!(compare(&netlist::write(&cell), &ddpair_netlist(&other)).is_err());
     }
 
     #[test]

@@ -226,9 +226,9 @@ impl<'a> Router<'a> {
             None => (&CUTS.iter().find(|c| c.layer == layer).ok_or(RouteError::NotRouting(layer.name))?.space, true),
         };
 
-        // gather the cell's shapes with their nets and the route's other shapes
+        // gather the cell's shapes within the rule with their nets, and the route's other shapes
         let mut neighbours: Vec<(Rect, Vec<&str>)> = Vec::new();
-        for shape in self.cell.shapes.iter().filter(|s| s.layer == layer) {
+        for shape in self.cell.shapes.iter().filter(|s| s.layer == layer && gap(rect, &s.rect) < rule.value as f64) {
             neighbours.push((shape.rect, self.nets_of(layer, &shape.rect)));
         }
         for (other_layer, other) in route {

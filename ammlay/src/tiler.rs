@@ -333,6 +333,8 @@ pub enum Naming {
     Named { units: Vec<MosNets>, ports: Vec<String> },
     /// a grid of device letters with a dummy at both row ends, the nets of each letter, and every net in port order
     Pattern { pattern: Pattern, letters: BTreeMap<String, MosNets>, ports: Vec<String> },
+    /// as Pattern, but a row may also be a whole row of dummies, and the pattern holds every row of the array
+    Framed { pattern: Pattern, letters: BTreeMap<String, MosNets>, ports: Vec<String> },
 }
 
 /// What an array holds beyond its units and dummies.
@@ -434,7 +436,41 @@ impl MosArray {
                 let letters = letters.iter().map(|(letter, nets)| (letter.clone(), nets.list())).collect();
                 Ok((pattern.clone(), letters, ports.clone()))
             }
+            Naming::Framed { pattern, letters, ports } => self.framed_nets(pattern, letters, ports),
         }
+    }
+
+    /// Holds a pattern with whole rows of dummies to the array, every other row closed by dummies at its ends alone.
+    fn framed_nets(
+        &self,
+        pattern: &Pattern,
+        letters: &BTreeMap<String, MosNets>,
+        ports: &[String],
+    ) -> Result<(Pattern, Letters, Vec<String>), ArrayError> {
+        if (pattern.rows(), pattern.columns()) != (self.rows, self.columns + 2) {
+            return Err(ArrayError::Naming(format!(
+                "a pattern of {} rows of {} places is given for a {}x{} array with its dummy columns",
+                pattern.rows(),
+                pattern.columns(),
+                self.rows,
+                self.columns
+            )));
+        }
+        let mut rows = Vec::with_capacity(pattern.rows());
+        for r in 0..pattern.rows() {
+            let row: Vec<Slot> = (0..pattern.columns()).map(|c| pattern.slot(r, c).clone()).collect();
+            let dummy_row = row.iter().all(|slot| *slot == Slot::Dummy);
+            if !dummy_row && row[1..row.len() - 1].contains(&Slot::Dummy) {
+                return Err(ArrayError::Naming(format!(
+                    "row {r} of the pattern has a dummy away from its ends and is no whole row of dummies"
+                )));
+            }
+            rows.push(row);
+        }
+        Pattern::from_slots(rows, true).map_err(ArrayError::Pattern)?;
+        self.check_ports(letters.values(), ports)?;
+        let letters = letters.iter().map(|(letter, nets)| (letter.clone(), nets.list())).collect();
+        Ok((pattern.clone(), letters, ports.to_vec()))
     }
 
     /// Holds the ports to the nets of the units, each once, and every unit's bulk to the array's.
@@ -536,9 +572,11 @@ impl MosArray {
         pattern.check(&letters, MOS_TERMINALS.len()).map_err(ArrayError::Pattern)?;
         let dummy_nets = vec![bulk.to_string(); MOS_TERMINALS.len()];
         let origin = |r: usize, slot: usize| Point::new(first_x + slot as Nm * pitch_x, row_y[r]);
+        let last_slot = slots - 1;
         let name = |r: usize, slot: usize, dummy: bool| match (dummy, slot) {
             (true, 0) => format!("DL{r}"),
-            (true, _) => format!("DR{r}"),
+            (true, _) if slot == last_slot => format!("DR{r}"),
+            (true, _) => format!("DM{r}_{}", slot - 1),
             (false, _) => format!("U{r}_{}", slot - 1),
         };
         let mut record_and_strap = |cell: &mut Cell, one: &Placed| {
@@ -556,8 +594,14 @@ impl MosArray {
 
             let straps = unit.straps();
             if one.dummy {
-                // tie the dummy's straps to its spine
-                let (from, to) = if one.column == 0 { (spine_left.0, x0) } else { (x0 + length, spine_right.1) };
+                // tie the dummy's straps to its spine, or inside a row of dummies to the next dummy
+                let (from, to) = if one.column == 0 {
+                    (spine_left.0, x0)
+                } else if one.column == last_slot {
+                    (x0 + length, spine_right.1)
+                } else {
+                    (x0 + length, x0 + pitch_x)
+                };
                 for strap in straps {
                     let s = strap.translate(x0, y0);
                     cell.rect(METAL1, Rect::new(from, s.y0, to, s.y1));
@@ -720,6 +764,58 @@ mod tests {
         let dummies: Vec<_> = cell.devices.iter().filter(|d| d.name.starts_with('D')).collect();
         assert_eq!(dummies.len(), 2);
         assert!(dummies.iter().all(|d| d.nets() == ["VSS"; 4]));
+    }
+
+    #[test]
+    fn builds_whole_rows_of_dummies_around_a_framed_pattern() {
+        let unit = UnitMos::new(Device::HvNmos, 2000, 500, 2).unwrap();
+        let letters = two_letters();
+        let mos: BTreeMap<String, MosNets> = letters.iter().map(|(l, n)| (l.clone(), MosNets::from_list(n))).collect();
+        let ports = ["DA", "DB", "G", "S", "VSS"].map(String::from).to_vec();
+        let pattern = Pattern::parse(&["D D D D", "D A B D", "D D D D"], &letters, true).unwrap();
+        let naming = Naming::Framed { pattern, letters: mos.clone(), ports: ports.clone() };
+        let cell = MosArray::new(unit, 3, 2).unwrap().build_with("framed", &Plan { ring: false, naming }).unwrap();
+
+        // read the names and nets of every place
+        let names: Vec<&str> = cell.devices.iter().map(|d| d.name.as_str()).collect();
+        println!("{names:?}");
+        assert_eq!(names, ["DL0", "DM0_0", "DM0_1", "DR0", "DL1", "U1_0", "U1_1", "DR1", "DL2", "DM2_0", "DM2_1", "DR2"]);
+        let dummies = cell.devices.iter().filter(|d| d.name.starts_with('D'));
+        assert!(dummies.clone().all(|d| d.nets() == ["VSS"; 4]));
+        assert_eq!(dummies.count(), 10);
+
+        // join every strap of the middle dummies of a dummy row through its neighbours to the right spine
+        let spines: Vec<Rect> = cell.pins.iter().filter(|p| p.net == "VSS" && p.rect.height() > p.rect.width()).map(|p| p.rect).collect();
+        assert_eq!(spines.len(), 2);
+        let right_spine = *spines.iter().max_by_key(|r| r.x1).unwrap();
+        for row in [0, 2] {
+            let first = cell.instances.iter().find(|i| i.row == row && i.column == 1).unwrap();
+            for strap in unit.straps() {
+                let y = first.origin.y + (strap.y0 + strap.y1) / 2;
+                let mut covered: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == METAL1 && s.rect.y0 <= y && y <= s.rect.y1).map(|s| s.rect).collect();
+                covered.sort_by_key(|r| std::cmp::Reverse(r.x1));
+                let mut reach = right_spine.x0;
+                for rect in &covered {
+                    if rect.x1 >= reach {
+                        reach = reach.min(rect.x0);
+                    }
+                }
+                assert!(reach <= first.origin.x, "row {row}: the strap at {y} reaches only to {reach}, short of {}", first.origin.x);
+            }
+        }
+
+        // refuse a dummy inside a row of devices, a row of devices without its end dummies, and a pattern of other size
+        for (rows, says) in [
+            (&["D D D D", "D A D D", "D D D D"][..], "away from its ends"),
+            (&["D D D D", "A B A D", "D D D D"][..], "does not end in D"),
+            (&["D D D D", "D A B D"][..], "3x2 array"),
+        ] {
+            let pattern = Pattern::parse(rows, &letters, false).unwrap();
+            let naming = Naming::Framed { pattern, letters: mos.clone(), ports: ports.clone() };
+            let error = MosArray::new(unit, 3, 2).unwrap().build_with("framed", &Plan { ring: false, naming }).unwrap_err().to_string();
+            println!("{rows:?}: {error}");
+            assert!(error.contains(says), "{rows:?}: {error}");
+        }
     }
 
     #[test]

@@ -1,5 +1,6 @@
 //! Layout primitives
 
+pub mod ddpair;
 pub mod mim;
 pub mod mirror;
 pub mod ring;

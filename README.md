@@ -39,6 +39,8 @@ The name `tuning_resistor` builds the section's tuning resistor (see The tuning 
 
 A capacitor array is named `mim_ROWSxCOLUMNS`, as in `mim_2x3`, with 10 um square units. The name may carry the unit's sides, as in `mim_4x4_w20p36_l20p36`. See Capacitor arrays below for its bounds.
 
+A DD pair tile is named `ddpair_ROWSxCOLUMNS`, as in `ddpair_2x3`, with rows and columns of groups and the build's unit size (see Three-input DD pairs below). The name takes no further field.
+
 `ammlay sizes [FILE]` reads the sizing package's sizes file (`sizing/sizes.toml` by default), checks the tuning resistor's W, L and fingers against the bounds above, and prints the cell name that builds it as one unit (such as `nmos_1x1_w11_l2_nf2`) and C in aF.
 
 `ammlay rules` prints every layout rule that the generators use, by its name in the SG13G2 layout rules document, and the bounds above with their sources. Lengths are given in um and areas in um2.
@@ -55,7 +57,7 @@ An array holds its unit devices in rows, and each row ends in a dummy device at 
 
 The tiler refuses an array that it cannot keep within LU.a or LU.b, which happens for fingers wider than about 18.8 um. The build also writes each array's netlist from the request alone (rows, columns, sizes), without reading the placement, and fails when the netlister's output differs from it. This request-side netlist has its own model names, number format and reader, and the comparison is exact on the subcircuit name and port order but takes the device lines in any order. signoff's LVS then compares the layout with the netlister's output.
 
-The tiler is generic over the unit. A MOS unit and a cap_cmim unit each draw themselves on the nets that they are given and write their own device line, and a device holds its terminals as a list (d g s b for a MOS, plus and minus for a cap_cmim). The array's pattern is data, one row of letters per array row, such as `D A B B A D`, where `D` is a dummy and every other letter a device with its own nets, so interdigitated rows can be asked for. The tiler refuses an unknown letter, rows of unequal length, a letter with the wrong number of nets, and a row without its end dummies where the pattern asks for them. Today's arrays are patterns with one letter per unit; a dummy away from the row ends is refused, because nothing ties its straps to the bulk.
+The tiler is generic over the unit. A MOS unit and a cap_cmim unit each draw themselves on the nets that they are given and write their own device line, and a device holds its terminals as a list (d g s b for a MOS, plus and minus for a cap_cmim). The array's pattern is data, one row of letters per array row, such as `D A B B A D`, where `D` is a dummy and every other letter a device with its own nets, so interdigitated rows can be asked for. The tiler refuses an unknown letter, rows of unequal length, a letter with the wrong number of nets, and a row without its end dummies where the pattern asks for them. Today's arrays are patterns with one letter per unit; a dummy away from the row ends is refused, because nothing ties its straps to the bulk. A pattern may also hold whole rows of dummies, as the DD pair's does along its top and bottom, and there the straps of each inner dummy run on to its right neighbour's, so every dummy of the row reaches a spine.
 
 The golden netlists in `tests/cases/` (nmos_1x1, pmos_2x2 and nmos_3x2_w0p3_l0p45_nf1) hold both netlists to a fixed text, and the ring tiles of the same names to the same text under their own names. `cargo test` also checks each of their model and parameter names against the kit's HV MOS model library under `PDK_ROOT` (`/opt/pdk` when it is unset), and fails when that library is missing.
 
@@ -124,6 +126,29 @@ Either unit may have any even number of fingers, so that its source lies at both
 
 The tiles are named `nmirror_RxC` and `pmirror_RxC`, with the ratio 1:2 and the build's unit size, and a name may end in a ratio field such as `_r1-1-1`, where a dash stands for the colon. Before the ratio field a name may give the mirror unit's sizes as `_wW_lL_nfN` and then the cascode unit's as `_cwW_clL_cnfN`, each field optional but in this order, with `p` for the decimal point. For example, `nmirror_1x1_w4_l2_nf2_cw2_cl0p5_cnf2` is a mirror of 4/2 um under cascodes of 2/0.5 um, both in two fingers. A mirror size that the name leaves out takes the build's option, and a cascode size that it leaves out takes the mirror unit's, so a name without cascode fields gives equal units. The build holds the netlister's output to a request-side netlist written from the ratio list, the two unit sizes and the count of groups alone, with the cascodes and the dummies of the cascode rows at the cascode's size. `signoff/tiles.toml` lists both devices from 1x1 to 4x4 groups at the default unit (32 tiles). It also holds `nmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2` and `pmirror_1x1_w30_l3_nf2_cw12_cl0p6_cnf2`, one group of 30/3 um mirror units under 12/0.6 um cascodes, which are the conveyor's mirror and cascode sizes. The tiles' ratio error on the extracted netlists, nominal at the five corners and under mismatch, is described in the document Cascoded mirror tiles: ratio error.
 
+## Three-input DD pairs
+
+A DD pair tile holds the six matched sg13_hv_nmos devices of the conveyor's input stage: pairs 1 to 3, each with a positive device (1P, 2P, 3P) and a negative device (1N, 2N, 3N). Every device is split into two halves of one unit each, and a group holds the twelve halves in two rows, the lower row `1P 1N 2P 2N 3P 3N` and above it the same devices in reverse, `3N 3P 2N 2P 1N 1P`. The two halves of each device therefore lie point-symmetrically about the group's centre. A tile named `ddpair_RxC` holds R rows by C columns of groups, and each group is the mirror image of its neighbours, so every device, and with it every pair, has its centroid at the centre of each group and of the tile. The tiler draws the groups from this pattern of letters with a whole row of dummies along the top and bottom and a dummy at both ends of every row between.
+
+| Port | Net |
+|---|---|
+| G1P, G1N, G2P, G2N, G3P, G3N | the gate of each device, both halves in every group |
+| DP | the drains of 1P, 2P and 3P |
+| DN | the drains of 1N, 2N and 3N |
+| S1, S2, S3 | the tail of each pair, the sources of both of its devices |
+| VSS | the bulk, every dummy, the tie strips and the spines |
+
+The routes are drawn with the route module. Each unit carries four Metal2 tracks, so the unit must be at least 1.855 um long, which the default 2/0.5 um unit of two fingers is, and the tile is drawn in sg13_hv_nmos alone.
+
+- Metal1 joins the source straps of neighbours on one tail along each row, which joins the two devices of a pair wherever they stand side by side.
+- A Metal2 track over each column lands on the gate straps of each of the column's two gates, and rises to a Metal3 line of that gate above the array.
+- A Metal2 track over one column of each side-by-side pair lands on the left source column of every unit on its tail, and falls to a Metal3 line of that tail below the array.
+- A short Metal2 jog takes each drain down to its row's DP or DN line on Metal3, and Metal2 tracks over both dummy columns join the lines of every row.
+
+Every net of the tile is a port, so each unit's drain, gate and source straps carry their port's label and pin on Metal1. The tiles take the build's unit size. The build holds the netlister's output, one device line for each half, to a request-side netlist written from the unit size and the rows and columns of groups alone. `signoff/tiles.toml` lists the tiles from 1x1 to 4x4 groups (16 tiles).
+
+`make centroid` measures every built DD pair tile from its GDS alone with `scripts/centroid.py`, and CI runs it after `make build`. The script traces each gate net from its port label through Metal3, Via2, Metal2, Via1, Metal1 and Cont to the GatPoly, takes the gate areas (GatPoly over Activ) of each device, and prints for each pair the distance between the area-weighted centroids of its two devices and, for the three pairs, the largest distance between two pairs' midpoints. It fails when a figure exceeds 1 nm, a device has no label or no gate area, a label names two nets or two names share one net, or the GDS cannot be read. Every tile reads 0 nm. The tiles' transconductance and offset on their extracted netlists are described in the document DD pair tiles: transconductance and offset.
+
 ## Guard rings
 
 A ring tile is its plain array inside a guard ring of the bulk's kind. An nmos array gets a substrate ring, a p+ tie of Activ in pSD on `VSS`. A pmos array gets an N-well ring, an n+ tie of Activ without pSD on `VDD`, and the array's NWell grows to enclose the ring by NW.e1. ThickGateOx covers the ring as it covers the ties inside. The ring's Metal1 carries the bulk's pins and label, and Metal1 bridges join it to the array's tie strips and spines, so the whole bulk net is one piece of metal. A ring adds no device, so a ring tile has the netlist and the ports of its plain tile.
@@ -141,7 +166,7 @@ Each side is one rectangle per layer, and the bottom and top sides run over the 
 
 ## The ring and dummy check
 
-Extraction sees neither a guard ring nor a dummy, so `make ring-check` runs the project's own check, `scripts/ring_check.py`, on every GDS under `build/` after `make build`, and CI runs it too. It reads the GDS alone, never the placement data. A cell whose name ends in `_ring`, and the tuning resistor, must have a closed loop of tie diffusion with its implant, contacts and Metal1 around every gate, a substrate ring for nmos and an N-well ring for pmos. In every cell, each row of devices must begin and end with a dummy, whose gate, drain and source are joined through Metal1 to the bulk's metal, and no other device may be one. A capacitor array holds no MOS device, so it has no ring to require and no row to close. The check passes it under `--ring none`, saying that it holds no MOS device and how many MIM units, and fails it under any other ring. The check prints one line for each cell that passes and one line for each problem, with the cell and the place in um, and fails on a missing, empty or unreadable GDS. The faults `guard_ring_gap` and `missing_dummy` of `signoff/tiles.toml` plant an open ring and a missing dummy in a copy of the crate, and signoff's faults check requires this check to fail on each.
+Extraction sees neither a guard ring nor a dummy, so `make ring-check` runs the project's own check, `scripts/ring_check.py`, on every GDS under `build/` after `make build`, and CI runs it too. It reads the GDS alone, never the placement data. A cell whose name ends in `_ring`, and the tuning resistor, must have a closed loop of tie diffusion with its implant, contacts and Metal1 around every gate, a substrate ring for nmos and an N-well ring for pmos. In every cell, each row of devices must begin and end with a dummy, whose gate, drain and source are joined through Metal1 to the bulk's metal, and no other device may be one. A row of dummies alone passes as a dummy row, as along the top and bottom of a DD pair tile. A capacitor array holds no MOS device, so it has no ring to require and no row to close. The check passes it under `--ring none`, saying that it holds no MOS device and how many MIM units, and fails it under any other ring. The check prints one line for each cell that passes and one line for each problem, with the cell and the place in um, and fails on a missing, empty or unreadable GDS. The faults `guard_ring_gap` and `missing_dummy` of `signoff/tiles.toml` plant an open ring and a missing dummy in a copy of the crate, and signoff's faults check requires this check to fail on each.
 
 ## The tuning resistor
 
@@ -170,7 +195,7 @@ The build holds the netlister's output to a request-side netlist with the tuning
 
 ## Routes
 
-The module `route` draws straps, tracks and via stacks on Metal1 to Metal3 with Via1 and Via2, every width, spacing, enclosure and area from the rule table in tech. A track joins the terminals of one net, reaching a terminal off its line by a short branch and a via stack. A route is checked whole before anything is drawn, and it is refused, with both net names, the layer and the rule, when it would touch or come closer than the layer's spacing to a shape of another net or to metal whose net is unknown. The cascoded mirror arrays are the cells that use routes. A via stack drawn alone leaves its end pads to the metal that it lands on, so it needs landing metal of at least M1.d and M3.d area.
+The module `route` draws straps, tracks and via stacks on Metal1 to Metal3 with Via1 and Via2, every width, spacing, enclosure and area from the rule table in tech. A track joins the terminals of one net, reaching a terminal off its line by a short branch and a via stack. A route is checked whole before anything is drawn, and it is refused, with both net names, the layer and the rule, when it would touch or come closer than the layer's spacing to a shape of another net or to metal whose net is unknown. The cascoded mirror arrays and the DD pairs are the cells that use routes. A via stack drawn alone leaves its end pads to the metal that it lands on, so it needs landing metal of at least M1.d and M3.d area.
 
 ## Wide-line spacing
 
@@ -190,7 +215,7 @@ The kit applies M1.e only over a run above 1 um, and marks TM2.bR as recommended
 
 | Configuration | Cells | Bench |
 |---|---|---|
-| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), and two mirrors of 30/3 um units under 12/0.6 um cascodes, with LEF abstracts | `tiles_dc`, for the MOS tiles, and `mirror_dc` and `mirror_mc`, for the ratio error of the mirror tiles |
+| `signoff/tiles.toml` | nmos and pmos arrays from 1x1 to 4x4 at the default unit size, each plain and inside its guard ring (64 tiles), capacitor arrays from 1x1 to 4x4 of 10 um units (16 tiles), nmos and pmos cascoded mirrors of ratio 1:2 from 1x1 to 4x4 groups (32 tiles), two mirrors of 30/3 um units under 12/0.6 um cascodes, and DD pairs from 1x1 to 4x4 groups (16 tiles), with LEF abstracts | `tiles_dc`, for the MOS tiles, `mirror_dc` and `mirror_mc`, for the ratio error of the mirror tiles, and `ddpair_dc` and `ddpair_mc`, for the DD pairs' transconductance and offset |
 | `signoff/sizes.toml` | built into `build/sizes/`: 1x1 and 3x2 arrays of both devices over eight unit sizes, from 0.3/0.45 um to 36/0.5 um in four fingers, and the pmos minimum of 0.3/0.4 um | `sizes_dc` |
 | `signoff/allpass.toml` | the all-pass section, with the locked specification, and the layouts of the tuning resistor and the pole core (drc, lvs, pex and lef) | none yet |
 
