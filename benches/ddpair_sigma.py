@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DD pair offset sigma by hand"""
+"""DD pair offset sigma in closed form"""
 
 import argparse
 import math
@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import gen_ddpair_dc  # noqa: E402
 import mirror_sigma  # noqa: E402
 from mirror_sigma import HandError  # noqa: E402
-from sizing import spice  # noqa: E402
 
 
 def device_halves(netlist, gate):
@@ -46,29 +45,14 @@ def operating_point(tile, netlist_path, pair=1):
     netlist = pathlib.Path(netlist_path).read_text()
     half = device_halves(netlist, f"G{pair}P")[0][0]
     device = f"@n.x_{tile}_{pair}.{half.lower()}.nsg13_hv_nmos"
-    deck = "\n".join([
-        f"* {tile} pair {pair} at tt",
-        f".lib {spice.KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
-        f".include {pathlib.Path(netlist_path).resolve()}",
-        ".temp 27",
+    bias = [
         "vdd vdd 0 3.3",
         f"vcm cm 0 {gen_ddpair_dc.COMMON_MODE}",
         f"vdrain drain 0 {3.3 - gen_ddpair_dc.DRAIN_BELOW_VDD}",
         "vdm dm 0 0",
         *gen_ddpair_dc.instance_lines(tile, pair),
-        ".control",
-        "op",
-        f"let gm = {device}[gm]",
-        f"let id = abs({device}[ids])",
-        'echo "gm = $&gm"',
-        'echo "id = $&id"',
-        ".endc",
-        ".end",
-    ])
-    found = spice.values(spice.run(deck, name=f"{tile}-op"), ("gm", "id"))
-    if found["id"] <= 0:
-        raise HandError(f"the positive device of pair {pair} in {tile} carries no current")
-    return found["gm"] / found["id"], found["id"] * 1e6
+    ]
+    return mirror_sigma.device_point(f"{tile} pair {pair}", netlist_path, bias, device)
 
 
 def main(argv=None):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mirror ratio-error sigma by hand"""
+"""Mirror ratio-error sigma in closed form"""
 
 import argparse
 import math
@@ -84,13 +84,17 @@ def operating_point(tile, netlist_path):
     unit, _, _, _ = reference_unit(netlist)
     kind, _, _ = gen_mirror_dc.parse(tile)
     device = f"@n.x_{tile}.{unit.lower()}.nsg13_hv_{'nmos' if kind == 'nmirror' else 'pmos'}"
+    return device_point(f"{tile} reference unit", netlist_path, ["vdd vdd 0 3.3", *gen_mirror_dc.tile_lines(tile)], device)
+
+
+def device_point(title, netlist_path, bias, device):
+    """gm/Id (1/V) and Id (uA) of one kit device, named as ngspice names it, in a netlist biased by `bias` at tt."""
     deck = "\n".join([
-        f"* {tile} reference unit at tt",
+        f"* {title} at tt",
         f".lib {spice.KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
         f".include {pathlib.Path(netlist_path).resolve()}",
         ".temp 27",
-        "vdd vdd 0 3.3",
-        *gen_mirror_dc.tile_lines(tile),
+        *bias,
         ".control",
         "op",
         f"let gm = {device}[gm]",
@@ -100,9 +104,9 @@ def operating_point(tile, netlist_path):
         ".endc",
         ".end",
     ])
-    found = spice.values(spice.run(deck, name=f"{tile}-op"), ("gm", "id"))
+    found = spice.values(spice.run(deck, name="device-op"), ("gm", "id"))
     if found["id"] <= 0:
-        raise HandError(f"the reference unit of {tile} carries no current")
+        raise HandError(f"{device} in the {title} carries no current")
     return found["gm"] / found["id"], found["id"] * 1e6
 
 

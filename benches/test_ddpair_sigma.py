@@ -1,4 +1,4 @@
-"""Tests of the DD pair offset sigma by hand"""
+"""Tests of the DD pair offset sigma in closed form"""
 
 import math
 import pathlib

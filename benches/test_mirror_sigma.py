@@ -1,4 +1,4 @@
-"""Tests of the mirror ratio-error sigma by hand"""
+"""Tests of the mirror ratio-error sigma in closed form"""
 
 import math
 import pathlib

@@ -26,7 +26,7 @@ const DRAIN_STRAP_MIDDLE: i64 = FINGER + 300;
 
 const PORTS: [&str; 12] = ["G1P", "G1N", "G2P", "G2N", "G3P", "G3N", "DP", "DN", "S1", "S2", "S3", "VSS"];
 
-/// Gates of a 1x2 tile, row by row from the bottom, written out by hand: each group's upper row reverses its lower
+/// Gates of a 1x2 tile, row by row from the bottom, written out in full: each group's upper row reverses its lower
 /// row, and the second group mirrors the first.
 const GATES_1X2: [[&str; 12]; 2] = [
     ["G1P", "G1N", "G2P", "G2N", "G3P", "G3N", "G3N", "G3P", "G2N", "G2P", "G1N", "G1P"],

@@ -30,7 +30,7 @@ The stretch rows borrow the section's offset bound, B6's 15 mV at 3 sigma, as a 
 
 `signoff run signoff/tiles.toml -j 6 --only spec` on the extracted tiles put T7 at 2.2e-10 % at most, over all 16 tiles and five corners. With identical devices at identical bias and a netlist that extracts capacitance only, the three pairs have the same transconductance. T7 mainly shows that each pair's devices are joined to their own gates, tail and drains.
 
-| Tile, pair | Mean and 3 sigma, 30 samples (mV) | Sigma, 30 samples (mV) | Sigma, 300 samples (mV) | Sigma by hand (mV) |
+| Tile, pair | Mean and 3 sigma, 30 samples (mV) | Sigma, 30 samples (mV) | Sigma, 300 samples (mV) | Sigma, closed form (mV) |
 | --- | ---: | ---: | ---: | ---: |
 | ddpair_1x1, 1 | 25.8 | 8.31 | 7.00 | 7.03 |
 | ddpair_1x1, 2 | -22.3 | 7.23 | 7.18 | 7.03 |
@@ -41,8 +41,8 @@ The stretch rows borrow the section's offset bound, B6's 15 mV at 3 sigma, as a 
 
 The three rows of ddpair_1x1 miss the 15 mV yardstick and the three rows of ddpair_4x4 meet it. The sigmas come from `signoff sim signoff/tiles.toml ddpair_mc --corner tt` (30 samples, the rows' seeds) and the same command with `--samples 300`, both on the extracted netlists.
 
-## The hand calculation
+## The closed-form calculation
 
-`benches/ddpair_sigma.py TILE` reads the kit's mismatch parameters as the mirror's hand calculation does (document Cascoded mirror tiles: ratio error, section The hand calculation), finds the halves of pair 1's positive device in the tile's netlist, and biases the tile as the bench does at tt with ngspice. Every finger of the extracted netlist is a device of its own, W = 1 um and L = 0.5 um, so a device of 2 R C halves of two fingers averages 4 R C fingers.
+`benches/ddpair_sigma.py TILE` reads the kit's mismatch parameters as the mirror's closed-form calculation does (document Cascoded mirror tiles: ratio error, section The closed-form calculation), finds the halves of pair 1's positive device in the tile's netlist, and biases the tile as the bench does at tt with ngspice. Every finger of the extracted netlist is a device of its own, W = 1 um and L = 0.5 um, so a device of 2 R C halves of two fingers averages 4 R C fingers.
 
-At the one point worked through here, ddpair_1x1 at tt, each half carries 10.0 uA with gm/Id = 10.12 /V. A device of four fingers then has a threshold sigma of 7 mV / sqrt(0.5) / sqrt(4) = 4.95 mV. Its current sigma from mobility, length and width is 0.35 %, 0.30 % and 0.15 %, which is 0.49 % together and 0.48 mV at the input. The pair's offset sigma is sqrt(2) x sqrt(4.95^2 + 0.48^2) mV = 7.03 mV, against 7.00 mV, 7.18 mV and 6.82 mV from 300 samples. For ddpair_4x4 the area is sixteen times larger, and the hand figure falls by four to 1.76 mV.
+At the one point worked through here, ddpair_1x1 at tt, each half carries 10.0 uA with gm/Id = 10.12 /V. A device of four fingers then has a threshold sigma of 7 mV / sqrt(0.5) / sqrt(4) = 4.95 mV. Its current sigma from mobility, length and width is 0.35 %, 0.30 % and 0.15 %, which is 0.49 % together and 0.48 mV at the input. The pair's offset sigma is sqrt(2) x sqrt(4.95^2 + 0.48^2) mV = 7.03 mV, against 7.00 mV, 7.18 mV and 6.82 mV from 300 samples. For ddpair_4x4 the area is sixteen times larger, and the closed-form figure falls by four to 1.76 mV.

@@ -28,7 +28,7 @@ The cascode gate follows IREF so that the mirror devices keep the same drain-sou
 
 The same run measured the stretch rows as follows. None of them is met.
 
-| Tile | Mean and 3 sigma, 30 samples (%) | Sigma, 30 samples (%) | Sigma, 300 samples (%) | Sigma by hand (%) |
+| Tile | Mean and 3 sigma, 30 samples (%) | Sigma, 30 samples (%) | Sigma, 300 samples (%) | Sigma, closed form (%) |
 | --- | ---: | ---: | ---: | ---: |
 | nmirror_1x1 | -17.0 | 5.44 | 7.42 | 7.94 |
 | nmirror_4x4 | -6.53 | 2.15 | 2.01 | 1.99 |
@@ -37,7 +37,7 @@ The same run measured the stretch rows as follows. None of them is met.
 
 The sigmas come from `signoff sim signoff/tiles.toml mirror_mc --corner tt` (30 samples, the row's seeds) and the same command with `--samples 300`, both on the extracted netlists. With 30 samples a sigma is known to about 13 % (one sigma), which is why the 30-sample figures scatter around the 300-sample ones.
 
-## The hand calculation
+## The closed-form calculation
 
 `benches/mirror_sigma.py TILE` reads the kit's mismatch parameters from `sg13g2_moshv_mismatch.lib`, finds the tile's reference unit in its netlist, biases it as the bench does at tt with ngspice, and combines the terms below. The kit applies the mismatch to each device instance. The extracted netlist holds each finger of a unit as a device of its own (W = 1 um, L = 0.5 um), so each finger draws its own values and a unit of two fingers averages them.
 
@@ -50,7 +50,7 @@ The sigmas come from `signoff sim signoff/tiles.toml mirror_mc --corner tt` (30 
 
 A unit's current then has sigma sqrt(sum of the squared finger terms / 2). The ratio I(OUT1) / (2 I(IREF)) compares the N reference units with the 2N copy units of an N-group tile, so its sigma is sigma_unit sqrt(1/N + 1/(2N)).
 
-At the one point worked through here, nmirror_1x1 at tt, the reference unit carries 10.0 uA with gm/Id = 9.21 /V. The finger terms are 9.12 % (threshold), 0.71 % (mobility), 0.60 % (length) and 0.30 % (width), so a unit has 6.48 % and the ratio 6.48 % x sqrt(1.5) = 7.94 %. The 300-sample run gives 7.42 %, 7 % below the hand figure. The threshold term is 99 % of the variance, so the hand figure holds only as far as gm/Id is constant over the spread of threshold voltages. For pmirror_1x1, gm/Id = 4.43 /V, and the hand figure is 2.56 % against 2.34 % from 300 samples.
+At the one point worked through here, nmirror_1x1 at tt, the reference unit carries 10.0 uA with gm/Id = 9.21 /V. The finger terms are 9.12 % (threshold), 0.71 % (mobility), 0.60 % (length) and 0.30 % (width), so a unit has 6.48 % and the ratio 6.48 % x sqrt(1.5) = 7.94 %. The 300-sample run gives 7.42 %, 7 % below the closed-form figure. The threshold term is 99 % of the variance, so the closed-form figure holds only as far as gm/Id is constant over the spread of threshold voltages. For pmirror_1x1, gm/Id = 4.43 /V, and the closed-form figure is 2.56 % against 2.34 % from 300 samples.
 
 ## What it means for a design
 
