@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_file import read_layout
+
 # kit layers as GDS layer and datatype
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -36,7 +38,6 @@ STACK = (
 TEXT_DATATYPE = 25
 LABELLED = ("Metal1", "Metal2", "Metal3")
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 DEFAULT_MAX_NM = 1.0
 NET_NAME = re.compile(r"[A-Za-z0-9_]+")
 
@@ -51,23 +52,7 @@ class MeasureError(Exception):
 def read_cell(path, name):
     """The layout of a GDS file and its named cell, or its one top cell."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    with path.open("rb") as stream:
-        head = stream.read(4)
-    if not head:
-        raise MeasureError(f"{path} is empty")
-    if head != GDS_HEADER:
-        raise MeasureError(f"{path} is not a GDS file (it does not begin with a HEADER record)")
-
-    layout = db.Layout()
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as error:
-        first = str(error).splitlines()[0].split(", in file:")[0] if str(error) else type(error).__name__
-        raise MeasureError(f"{path} cannot be read as GDS: {first}") from None
+    layout = read_layout(path, MeasureError)
 
     # pick the named cell or the one top cell
     if name is not None:

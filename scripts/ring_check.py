@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_file import read_layout
+
 # kit layers as GDS layer and datatype
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -16,7 +18,6 @@ PSD = (14, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 RING_KINDS = ("substrate", "nwell", "none")
 RING_NAMES = {"substrate": "substrate ring", "nwell": "N-well ring"}
 ARTICLES = {"substrate": "a", "nwell": "an"}
@@ -40,23 +41,7 @@ class Cell:
 
     def __init__(self, path):
         path = Path(path)
-        if not path.is_file():
-            raise CheckError(f"{path} does not exist")
-        with path.open("rb") as stream:
-            head = stream.read(4)
-        if not head:
-            raise CheckError(f"{path} is empty")
-        if head != GDS_HEADER:
-            raise CheckError(f"{path} is not a GDS file (it does not begin with a HEADER record)")
-
-        layout = db.Layout()
-        options = db.LoadLayoutOptions()
-        options.warn_level = 0
-        try:
-            layout.read(str(path), options)
-        except RuntimeError as error:
-            first = str(error).splitlines()[0].split(", in file:")[0] if str(error) else type(error).__name__
-            raise CheckError(f"{path} cannot be read as GDS: {first}") from None
+        layout = read_layout(path, CheckError)
         tops = layout.top_cells()
         if not tops:
             raise CheckError(f"{path} has no top cell")

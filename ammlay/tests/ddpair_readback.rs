@@ -6,16 +6,10 @@ use ammlay::cells::{build, Options};
 use ammlay::placement::{Cell, Role};
 use common::*;
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
 
 // kit layers as GDS layer and datatype
 const ACTIV: LayerId = (1, 0);
-const METAL1: LayerId = (8, 0);
 const METAL1_TEXT: LayerId = (8, 25);
-const VIA1: LayerId = (19, 0);
-const METAL2: LayerId = (10, 0);
-const VIA2: LayerId = (29, 0);
-const METAL3: LayerId = (30, 0);
 
 // the default unit, 2/0.5 um in two fingers, as drawn in nm
 const FINGER: i64 = 1_000;
@@ -35,56 +29,6 @@ const GATES_1X2: [[&str; 12]; 2] = [
 
 fn sizes() -> Vec<(usize, usize)> {
     (1..=4).flat_map(|rows| (1..=4).map(move |columns| (rows, columns))).collect()
-}
-
-/// Builds the tile, writes its GDS and reads it back.
-fn written(name: &str, dir: &Path) -> Layout {
-    let cell = build(name, &Options::default()).unwrap_or_else(|e| panic!("{e}")).cell;
-    let gds = dir.join(format!("{name}.gds"));
-    ammlay::gds::save(&cell, &gds).unwrap();
-    read_gds(&gds).unwrap_or_else(|e| panic!("{e}"))
-}
-
-/// Pieces of joined metal over Metal1 to Metal3 and their cuts, each shape tagged with its piece.
-struct Pieces {
-    shapes: Vec<(LayerId, Rect)>,
-    piece: Vec<usize>,
-}
-
-impl Pieces {
-    fn of(layout: &Layout) -> Pieces {
-        let layers = [METAL1, VIA1, METAL2, VIA2, METAL3];
-        let shapes: Vec<(LayerId, Rect)> =
-            layers.iter().flat_map(|&layer| layout.on(layer).iter().map(move |&r| (layer, r))).collect();
-        let mut parent: Vec<usize> = (0..shapes.len()).collect();
-        fn root(parent: &mut [usize], mut k: usize) -> usize {
-            while parent[k] != k {
-                parent[k] = parent[parent[k]];
-                k = parent[k];
-            }
-            k
-        }
-
-        // join shapes of one layer that touch, and each cut to the metal below and above it
-        let order = |l: LayerId| layers.iter().position(|&x| x == l).unwrap() as i64;
-        for i in 0..shapes.len() {
-            for j in i + 1..shapes.len() {
-                let ((la, a), (lb, b)) = (shapes[i], shapes[j]);
-                let joined = if la == lb { a.joins(&b) } else { (order(la) - order(lb)).abs() == 1 && a.overlaps(&b) };
-                if joined {
-                    let (ra, rb) = (root(&mut parent, i), root(&mut parent, j));
-                    parent[ra] = rb;
-                }
-            }
-        }
-        let piece = (0..shapes.len()).map(|k| root(&mut parent, k)).collect();
-        Pieces { shapes, piece }
-    }
-
-    /// The piece of the Metal1 that holds a point.
-    fn at(&self, x: i64, y: i64) -> Option<usize> {
-        self.shapes.iter().zip(&self.piece).find(|((layer, r), _)| *layer == METAL1 && r.holds(x, y)).map(|(_, &p)| p)
-    }
 }
 
 /// The unit diffusions row by row from the bottom, each row from the left.

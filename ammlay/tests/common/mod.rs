@@ -147,3 +147,58 @@ pub fn sizes_file() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/sizes.toml")
 }
 
+/// Metal1, Via1, Metal2, Via2 and Metal3, bottom to top.
+pub const ROUTE_LAYERS: [LayerId; 5] = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0)];
+
+/// Builds the tile, writes its GDS and reads it back.
+pub fn written(name: &str, dir: &Path) -> Layout {
+    let cell = ammlay::cells::build(name, &ammlay::cells::Options::default()).unwrap_or_else(|e| panic!("{e}")).cell;
+    let gds = dir.join(format!("{name}.gds"));
+    ammlay::gds::save(&cell, &gds).unwrap();
+    read_gds(&gds).unwrap_or_else(|e| panic!("{e}"))
+}
+
+/// Pieces of joined metal over Metal1 to Metal3 and their cuts, each shape tagged with its piece.
+pub struct Pieces {
+    pub shapes: Vec<(LayerId, Rect)>,
+    pub piece: Vec<usize>,
+}
+
+impl Pieces {
+    pub fn of(layout: &Layout) -> Pieces {
+        let layers = ROUTE_LAYERS;
+        let shapes: Vec<(LayerId, Rect)> =
+            layers.iter().flat_map(|&layer| layout.on(layer).iter().map(move |&r| (layer, r))).collect();
+        let mut parent: Vec<usize> = (0..shapes.len()).collect();
+        fn root(parent: &mut [usize], mut k: usize) -> usize {
+            while parent[k] != k {
+                parent[k] = parent[parent[k]];
+                k = parent[k];
+            }
+            k
+        }
+
+        // join shapes of one layer that touch, and each cut to the metal below and above it
+        let stacked = |a: LayerId, b: LayerId| {
+            let order = |l: LayerId| layers.iter().position(|&x| x == l).unwrap() as i64;
+            (order(a) - order(b)).abs() == 1
+        };
+        for i in 0..shapes.len() {
+            for j in i + 1..shapes.len() {
+                let ((la, a), (lb, b)) = (shapes[i], shapes[j]);
+                let joined = if la == lb { a.joins(&b) } else { stacked(la, lb) && a.overlaps(&b) };
+                if joined {
+                    let (ra, rb) = (root(&mut parent, i), root(&mut parent, j));
+                    parent[ra] = rb;
+                }
+            }
+        }
+        let piece = (0..shapes.len()).map(|k| root(&mut parent, k)).collect();
+        Pieces { shapes, piece }
+    }
+
+    /// The piece of the Metal1 that holds a point.
+    pub fn at(&self, x: i64, y: i64) -> Option<usize> {
+        self.shapes.iter().zip(&self.piece).find(|((layer, r), _)| *layer == ROUTE_LAYERS[0] && r.holds(x, y)).map(|(_, &p)| p)
+    }
+}
