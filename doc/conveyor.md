@@ -151,7 +151,7 @@ The crossings ran once, outside CI, with `signoff sim signoff/conveyor.toml rx g
 
 ### Mismatch
 
-The stretch row offset_x_mc misses. Over 30 mismatch samples at tt the signed X offset is 0.19 mV mean and 8.5 mV sigma, so the 3 sigma band is -25.3 to 25.7 mV against 5 mV (sign-off run). The crossings give 26.4 mV and 25.1 mV at 3 sigma on the new cell. The section's offset servo nulls this offset at DC (Ammlay architecture, Offset servo), so no binding row depends on it. In the same samples the VDD current at tt spreads from 508 to 600 uA (25.4 uA sigma), mostly through the output pair's quiescent current, whose translinear replicas were 0.28 to 0.77 um wide in that run (0.34 to 0.925 um now; the full sign-off run of the new cell gives the same 3 sigma offset band, and its current spread was not read again). The current row holds the nominal schematic only.
+The stretch row offset_x_mc misses. Over 30 mismatch samples at tt the signed X offset is 0.19 mV mean and 8.5 mV sigma, so the 3 sigma band is -25.3 to 25.7 mV against 5 mV (sign-off run). The crossings give 26.4 mV and 25.1 mV at 3 sigma on the new cell. B6 depends on it. The section's offset servo (Ammlay architecture, Offset servo) is not built yet. It must null this offset at DC, and with it the Z copies' error current through R_M/2, which is larger at VC_MIN. Without the servo the section misses B6. In the same samples the VDD current at tt spreads from 508 to 600 uA (25.4 uA sigma), mostly through the output pair's quiescent current, whose translinear replicas were 0.28 to 0.77 um wide in that run (0.34 to 0.925 um now; the full sign-off run of the new cell gives the same 3 sigma offset band, and its current spread was not read again). The current row holds the nominal schematic only.
 
 ## Study runs
 
