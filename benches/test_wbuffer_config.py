@@ -79,9 +79,9 @@ def test_pending_lists_only_the_layout_items():
         assert line.split(maxsplit=1)[1] == "the W buffer has no layout yet, so this row is held on its schematic alone"
 
 
-def test_ci_signs_off_the_buffer_and_accepts_it_open_on_its_layout():
+def test_ci_signs_off_the_buffer_and_accepts_it_open():
     makefile = (ROOT / "Makefile").read_text()
     configs = re.search(r"(?m)^CONFIGS := (.*)$", makefile)[1].split()
     assert "wbuffer" in configs
-    blocks = re.search(r'(?m)^blocks_without_layout="(.*)"$', (ROOT / ".ci" / "run").read_text())[1].split()
-    assert "wbuffer" in blocks
+    may_be_open = re.search(r'(?m)^may_be_open="(.*)"$', (ROOT / ".ci" / "run").read_text())[1].split()
+    assert "wbuffer" in may_be_open
